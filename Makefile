@@ -1,0 +1,61 @@
+# gosweave build, tests and benches
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+CORNER ?= tt
+KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CONFIG = signoff/gosweave.toml
+
+.PHONY: all setup rtl test chain bench signoff clean
+
+all: rtl
+
+# Python packages for the scripts and tests
+build/.setup: requirements.txt
+	@echo "setup: installing Python packages"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+setup: build/.setup
+
+# Sequencer: synthesis to sky130_fd_sc_hd and its SPICE netlist
+rtl: build/rtl/sequencer.spice
+
+build/rtl/cells.lib: $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	@mkdir -p build/rtl
+	cp $< $@
+
+build/rtl/sequencer.json: rtl/sequencer.sv rtl/synth.ys build/rtl/cells.lib
+	@echo "rtl: synthesising the sequencer"
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log rtl/synth.ys
+	@grep -A20 "Number of cells" build/rtl/synth.log | sed -n '1,20p'
+
+build/rtl/sequencer.spice: build/rtl/sequencer.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
+		--top sequencer --source rtl/sequencer.sv
+
+build/rtl/sequence_run: rtl/sequencer.sv tests/rtl/sequence_run.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# Unit tests and the sequencer trace
+test: setup rtl build/rtl/sequence_run
+	@echo "test: sequencer wake-up trace in Icarus"
+	vvp -n build/rtl/sequence_run
+	@echo "test: harmonic read-out"
+	$(PYTHON) -m pytest -v tests
+
+# Main bench: the whole chain at one corner
+chain: setup rtl
+	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+# Any bench at one corner: make bench BENCH=ripple CORNER=ss_cold
+bench: setup rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Whole sign-off run
+signoff: setup rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Coherent harmonic read-out of the chain and ripple benches.
+
+The deck writes wave.dat (ngspice wrdata with wr_singlescale and
+wr_vecnames) and wave_info.txt (fbb_hz = ...). The last whole baseband
+periods of the record are resampled on a uniform grid and transformed, so
+bin k of a window is k times the baseband frequency.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+LOAD_OHM = 50.0
+POINTS = 8192
+
+# Bins of one baseband period at LO = 16 fbb
+BIN_WANTED = 17
+BIN_IMAGE = 15
+BIN_HR3 = 47
+BIN_HR5 = 81
+BIN_CARRIER = 16
+
+
+class WaveError(Exception):
+    """A waveform record that cannot be read as written."""
+
+
+def read_info(path):
+    if not os.path.isfile(path):
+        raise WaveError(f"missing {path}")
+    info = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, sep, value = line.partition("=")
+            if not sep:
+                raise WaveError(f"unparsed line in {path}: {line.strip()}")
+            try:
+                info[name.strip()] = float(value)
+            except ValueError:
+                raise WaveError(f"unparsed value in {path}: {line.strip()}") from None
+    if "fbb_hz" not in info or not info["fbb_hz"] > 0:
+        raise WaveError(f"{path} gives no positive fbb_hz")
+    return info
+
+
+def read_wave(path):
+    """Return the header names and a float array of columns."""
+    if not os.path.isfile(path):
+        raise WaveError(f"missing {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2 or header[0] != "time":
+            raise WaveError(f"{path} has no 'time ...' header")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != len(header):
+                raise WaveError(f"{path} line {number} has {len(words)} columns, not {len(header)}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise WaveError(f"{path} line {number} is not numeric") from None
+    data = np.array(rows)
+    if len(data) < 16:
+        raise WaveError(f"{path} holds {len(data)} samples")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveError(f"{path} time does not increase")
+    return header, data
+
+
+def windows(time, values, fbb, count=None):
+    """Split the record into whole baseband periods, counted back from its end.
+
+    Returns a list of complex spectra (peak amplitude per bin), oldest first.
+    """
+    period = 1.0 / fbb
+    span = time[-1] - time[0]
+    whole = int(math.floor(span / period * (1 + 1e-9)))
+    if whole < 1:
+        raise WaveError(f"the record spans {span * 1e9:.3f} ns, less than one baseband period of {period * 1e9:.3f} ns")
+    if count is not None:
+        whole = min(whole, count)
+    spectra = []
+    for index in range(whole, 0, -1):
+        start = time[-1] - index * period
+        grid = start + np.arange(POINTS) * (period / POINTS)
+        sample = np.interp(grid, time, values)
+        spectra.append(np.fft.rfft(sample) * 2.0 / POINTS)
+    return spectra
+
+
+def db_ratio(wanted, unwanted):
+    if unwanted == 0:
+        return math.inf
+    if wanted == 0:
+        return -math.inf
+    return 20.0 * math.log10(wanted / unwanted)
+
+
+def worse(*figures):
+    """The worse (lower) of several rejection figures in dB."""
+    return min(figures)
+
+
+def chain_figures(spectrum_out, spectrum_load=None):
+    wanted = abs(spectrum_out[BIN_WANTED])
+    figures = {
+        "hr3_db": db_ratio(wanted, abs(spectrum_out[BIN_HR3])),
+        "hr5_db": db_ratio(wanted, abs(spectrum_out[BIN_HR5])),
+        "image_db": db_ratio(wanted, abs(spectrum_out[BIN_IMAGE])),
+        "vout_mv": wanted * 1e3,
+    }
+    figures["hr_db"] = worse(figures["hr3_db"], figures["hr5_db"])
+    if spectrum_load is not None:
+        peak = abs(spectrum_load[BIN_WANTED])
+        watts = peak * peak / (2.0 * LOAD_OHM)
+        figures["pout_dbm"] = 10.0 * math.log10(watts / 1e-3) if watts > 0 else -math.inf
+    return figures
+
+
+def ripple_figures(spectrum_out):
+    carrier = abs(spectrum_out[BIN_CARRIER])
+    lower = -db_ratio(carrier, abs(spectrum_out[BIN_CARRIER - 1]))
+    upper = -db_ratio(carrier, abs(spectrum_out[BIN_CARRIER + 1]))
+    return {
+        "sideband_lower_dbc": lower,
+        "sideband_upper_dbc": upper,
+        "sideband_dbc": max(lower, upper),
+        "carrier_mv": carrier * 1e3,
+    }
+
+
+def column(header, data, name):
+    if name not in header:
+        raise WaveError(f"wave.dat has no column {name}")
+    return data[:, header.index(name)]
+
+
+def analyse(mode, folder):
+    info = read_info(os.path.join(folder, "wave_info.txt"))
+    header, data = read_wave(os.path.join(folder, "wave.dat"))
+    time = data[:, 0]
+    fbb = info["fbb_hz"]
+    out = windows(time, column(header, data, "v(rfout)"), fbb)
+
+    if mode == "chain":
+        load = windows(time, column(header, data, "v(load)"), fbb)
+        figures = chain_figures(out[-1], load[-1])
+        if len(out) > 1:
+            earlier = chain_figures(out[-2], load[-2])
+            figures["window_delta_db"] = max(
+                abs(figures[name] - earlier[name]) for name in ("hr3_db", "hr5_db", "pout_dbm"))
+        return figures
+    if mode == "ripple":
+        return ripple_figures(out[-1])
+    raise WaveError(f"unknown mode {mode}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Coherent harmonic read-out of a bench record")
+    parser.add_argument("mode", choices=["chain", "ripple"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder with wave.dat and wave_info.txt (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("harmonics: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = analyse(args.mode, args.dir)
+    except WaveError as error:
+        print(f"harmonics: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"harmonics: error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
