@@ -9,26 +9,20 @@ gosweave chain, quadrature tone at LO/16
 .include spice/upconverter.spice
 .include spice/johnson.spice
 .include benches/offcore.inc
+.include benches/sources.inc
 
 * Supplies
 vdda vdda 0 {vdd}
 vclk vclk 0 {vclk}
 
-* Clock at eight times LO, 0.4 V peak per side around 0.9 V from 50 ohm
-vclk_p clk_p_src 0 sin(0.9 0.4 {8*flo} 0 0 0)
-vclk_n clk_n_src 0 sin(0.9 0.4 {8*flo} 0 0 180)
-rclk_p clk_p_src clk_p 50
-rclk_n clk_n_src clk_n 50
+* Clock at eight times LO
+xclock clk_p clk_n clock_source freq={8*flo}
 
-* Baseband DAC through 1 kohm: I = cos, Q = -sin puts the tone on LO + fbb
-vbbi_p bbi_p_src 0 sin({bb_cm} {bb_pk} {fbb} 0 0 90)
-vbbi_n bbi_n_src 0 sin({bb_cm} {bb_pk} {fbb} 0 0 270)
-vbbq_p bbq_p_src 0 sin({bb_cm} {bb_pk} {fbb} 0 0 180)
-vbbq_n bbq_n_src 0 sin({bb_cm} {bb_pk} {fbb} 0 0 0)
-rbbi_p bbi_p_src bbi_p 1k
-rbbi_n bbi_n_src bbi_n 1k
-rbbq_p bbq_p_src bbq_p 1k
-rbbq_n bbq_n_src bbq_n 1k
+* Baseband DAC: I = cos, Q = -sin puts the tone on LO + fbb
+xdac_ip bbi_p dac level={bb_cm} peak={bb_pk} freq={fbb} phase=90
+xdac_in bbi_n dac level={bb_cm} peak={bb_pk} freq={fbb} phase=270
+xdac_qp bbq_p dac level={bb_cm} peak={bb_pk} freq={fbb} phase=180
+xdac_qn bbq_n dac level={bb_cm} peak={bb_pk} freq={fbb} phase=0
 
 * Macro with its enables held at vdda, and the off-core network
 xdut clk_p clk_n bbi_p bbi_n bbq_p bbq_n rfout vdda vdda vdda vdda vdda vclk 0 upconverter
@@ -36,7 +30,6 @@ xoffcore rfout load 0 offcore
 
 * Record values for .control
 vfbb fbb_probe 0 {fbb}
-vwin window_probe 0 {windows}
 
 .tran 1p {settle + windows/fbb} {settle - 1n} 2p
 
@@ -44,7 +37,7 @@ vwin window_probe 0 {windows}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(load) i(vdda) i(vclk) v(vdda) v(vclk) v(fbb_probe) v(window_probe)
+save v(rfout) v(load) i(vdda) i(vclk) v(vdda) v(vclk) v(fbb_probe)
 run
 
 * Supply power over the last window

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import harmonics  # noqa: E402
+import wavefile  # noqa: E402
 
 FLO = 250e6
 FBB = FLO / 16
@@ -31,14 +32,7 @@ def tone_set(tones, start=100e-9, periods=1, step=2e-12, seed=1):
 
 
 def write_record(folder, columns, fbb=FBB):
-    names = list(columns)
-    time = columns[names[0]]
-    with open(os.path.join(folder, "wave.dat"), "w") as handle:
-        handle.write(" ".join(["time"] + names[1:]) + "\n")
-        for row in range(len(time)):
-            handle.write(" ".join(f"{columns[name][row]:.12e}" for name in names) + "\n")
-    with open(os.path.join(folder, "wave_info.txt"), "w") as handle:
-        handle.write(f"fbb_hz = {fbb:.6e}\n")
+    wavefile.write_record(folder, columns, {"fbb_hz": fbb})
 
 
 def chain_record(folder, out_tones, load_tones, periods=1):
