@@ -6,7 +6,7 @@ CORNER ?= tt
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG = signoff/gosweave.toml
 
-.PHONY: all setup rtl test chain bench signoff clean
+.PHONY: all setup rtl test chain bench plots signoff clean
 
 all: rtl
 
@@ -47,11 +47,20 @@ test: setup rtl build/rtl/sequence_run
 
 # Main bench: the whole chain at one corner
 chain: setup rtl
-	signoff sim $(CONFIG) chain --corner $(CORNER)
+	signoff sim $(CONFIG) chain --corner $(CORNER) --samples 0
 
 # Any bench at one corner: make bench BENCH=ripple CORNER=ss_cold
 bench: setup rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Datasheet plots from the chain and wake-up benches at typical
+plots: setup rtl
+	signoff sim $(CONFIG) chain --corner tt --samples 0 --out build/plots/chain
+	signoff sim $(CONFIG) wakeup --corner tt --out build/plots/wakeup
+	$(PYTHON) scripts/plots.py spectrum build/plots/chain/spec/chain/tt doc/plots/spectrum_tt.png \
+		--title "chain bench, tt, 250 MHz LO, schematic, nominal devices"
+	$(PYTHON) scripts/plots.py wakeup build/plots/wakeup/spec/wakeup/tt doc/plots/wakeup_tt.png \
+		--title "wakeup bench, tt, 100 MHz LO, schematic, under the sequencer"
 
 # Whole sign-off run
 signoff: setup rtl

@@ -25,12 +25,13 @@ xdac_qn bbq_n dac level=0.35
 
 * Macro with its enables held at vdda, and the off-core network
 xdut clk_p clk_n bbi_p bbi_n bbq_p bbq_n rfout vdda vdda vdda vdda vdda vclk 0 upconverter
-xoffcore rfout load 0 offcore
+xoffcore rfout load 0 offcore fc={flo}
 
 * Record values for .control
 vfr fripple_probe 0 {fripple}
 
-.tran 1p {settle + 1/fripple} {settle - 1n} 2p
+* Cap the step at 4 ps. Halving it moved HR3, HR5 and pout by under 0.05 dB at tt.
+.tran 1p {settle + 1/fripple} {settle - 1n} 4p
 
 .control
 set num_threads=1

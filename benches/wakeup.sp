@@ -1,7 +1,7 @@
 gosweave wake-up from power-down under the sequencer
 .param flo=100e6
 .param release=30n
-.param span=350n
+.param span=250n
 
 .include spice/gosweave.spice
 .include spice/upconverter.spice
@@ -25,7 +25,7 @@ xdac_in bbi_n dac level=0.20
 xdac_qp bbq_p dac level=0.35
 xdac_qn bbq_n dac level=0.35
 xdut clk_p clk_n bbi_p bbi_n bbq_p bbq_n rfout pd seq_clk ready vdda vclk 0 gosweave
-xoffcore rfout load 0 offcore
+xoffcore rfout load 0 offcore fc={flo}
 cready ready 0 10f
 
 * Reference copy, enabled from the start, for the settled amplitude
@@ -35,7 +35,7 @@ xdac_ref_in ref_bbi_n dac level=0.20
 xdac_ref_qp ref_bbq_p dac level=0.35
 xdac_ref_qn ref_bbq_n dac level=0.35
 xref ref_clk_p ref_clk_n ref_bbi_p ref_bbi_n ref_bbq_p ref_bbq_n rfout_ref vdda vdda vdda vdda vdda vclk 0 upconverter
-xoffcore_ref rfout_ref load_ref 0 offcore
+xoffcore_ref rfout_ref load_ref 0 offcore fc={flo}
 
 * Record values for .control
 vflo flo_probe 0 {flo}

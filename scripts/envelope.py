@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up time from the carrier envelope of the wakeup bench.
-
-The deck writes wave.dat with the load voltage of the macro that leaves
-power-down (v(load)) and of a reference copy started enabled (v(load_ref)),
-and wave_info.txt with flo_hz, release_ns and ready_ns. The amplitude of
-the LO carrier is read once per LO period by a single-bin transform.
-"""
+"""Wake-up envelope read-out"""
 
 import argparse
 import math

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Coherent harmonic read-out of the chain and ripple benches.
-
-The deck writes wave.dat (ngspice wrdata with wr_singlescale and
-wr_vecnames) and wave_info.txt (fbb_hz = ...). The last whole baseband
-periods of the record are resampled on a uniform grid and transformed, so
-bin k of a window is k times the baseband frequency.
-"""
+"""Coherent harmonic read-out"""
 
 import argparse
 import math

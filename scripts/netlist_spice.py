@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Gate netlist to SPICE.
-
-Writes a Yosys JSON netlist of sky130_fd_sc_hd cells as an ngspice
-subcircuit, with the cell subcircuits it uses copied from the kit's SPICE
-library.
-"""
+"""Gate netlist to SPICE"""
 
 import argparse
 import json

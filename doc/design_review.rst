@@ -1,0 +1,230 @@
+Design review
+=============
+
+The plan was reviewed before the first circuit was drawn. The reviews worked
+concrete cases by hand from the kit's models and the specification, without
+simulation. A second reading of the plan added two cases (D1 and D2). Each
+finding below has its failing case, its severity, the fix that is now in the
+design, and the run that covers it. Runs marked as to come belong to parts
+that are not built yet, and those parts stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At tt the driver output sits near 0.85 V. A shunt-C, series-L match
+       pulls about 15 mA of DC from it into 50 ohm, the feedback loop leaves
+       its bias point and the driver alone burns about 27 mW.
+     - serious
+     - A 100 pF series DC block ahead of the L-match in every bench
+       (``benches/offcore.inc``), and a header-gated driver.
+     - ``chain`` at tt prints ``rfout_dc_mv`` and ``idda_ma``.
+       ``driver_gain`` prints the same for the driver alone.
+       ``powerdown`` and ``wakeup`` carry the full off-core network.
+   * - R2
+     - The sum node offers about 79 mV from R_u/34 and the driver's loop
+       gain at 250 MHz is near 1, so its gain follows gm. A self-biased
+       inverter at ss, 1.62 V, -40 C loses about half its overdrive and pout
+       lands near -7 dBm against -6 dBm.
+     - serious
+     - lvt inverter whose supply current comes from a header mirrored from
+       the bias block, decoupled so it still swings class AB, and a match to
+       about 350 ohm.
+     - ``driver_gain`` (Norton source of R_u/34, Cc, off-core network) at
+       tt, ss_cold and ff_hot. ``chain`` row ``pout_dbm``. ``driver_loop``.
+   * - R3
+     - The kit draws mismatch per instance in netlist order, so a block deck
+       and the chain deck under one seed give every device a different draw,
+       and two independent draws agree within 3 dB about half the time.
+     - serious
+     - The model takes the lo edge times and branch conductances from the
+       same run and netlist as the transistor figure it is compared with.
+     - The model bench, to come, with a planted 10 ps phase delay.
+   * - R4
+     - The match presents about 183 ohm at LO but 45 ohm at 3LO and 24 ohm at
+       5LO, so HR at rfout reads 6 to 15 dB better than in the core, and a
+       model with flat path gains misses the row.
+     - serious
+     - The model takes the driver and match transfer at LO, 3LO and 5LO from
+       an AC run at the same corner.
+     - The model bench, to come. ``driver_gain`` prints the transfer ratio.
+   * - R5
+     - At ff, 85 C with vclk 1.98 V and vdda 1.62 V, an LO driver PMOS on vclk
+       with its gate at vdda sees 0.36 V of gate drive, and eight drivers
+       leak 26 uA or more against 2 uA. The locked corner has both supplies
+       equal, so no CI bench sees this.
+     - serious
+     - Each LO driver has a footer that is off in power-down, so no path from
+       vclk exists whatever the gate levels.
+     - ``lo_powerdown`` and ``powerdown`` at ff_hot with ``--at vdd=1.62``
+       and ``--at vdd=1.80``, run once outside CI.
+   * - R6
+     - The ripple budget's arithmetic was off by 2 dB, and AM and PM
+       sidebands can add in amplitude on one side.
+     - moderate
+     - 5 ps of vclk-dependent delay and a 6% switch share, -42.5 dBc in
+       amplitude sum, with one stage on vclk.
+     - ``ripple`` prints both sidebands, whose difference separates AM from
+       PM.
+   * - R7
+     - With the sequencer in every deck the output settles at about 209 ns,
+       so a 100 ns settle puts the FFT window on the start-up, and windowing
+       after ready doubles CI.
+     - moderate
+     - Steady-state benches instantiate the upconverter with its enables
+       held at vdda. The sequencer acts only in ``wakeup`` and ``powerdown``.
+     - ``chain`` at tt timed, and run with two windows that must agree
+       within 0.5 dB (``window_delta_db``).
+   * - R8
+     - About 100 um of PMOS per phase on vclk leaks 0.3 to 0.9 uA at ff,
+       85 C against a 0.2 uA line.
+     - moderate
+     - The LO drivers get 0.5 uA of the power-down budget and a high-threshold
+       footer.
+     - ``lo_powerdown`` and ``powerdown`` at ff_hot.
+   * - R9
+     - With 100 ns for the bias, 47 + 100 + 100 ns at ss_cold leaves 3 ns of
+       the 250 ns wake-up.
+     - moderate
+     - bias_en follows pd at once, outside the synchroniser, and the bias
+       must settle within 80 ns.
+     - ``startup`` row ``bias_start_ns`` and ``wakeup`` at every corner.
+   * - R10
+     - A regular PMOS input pair at a 0.40 V common mode and its tail need
+       about 1.85 V at ss_cold, so the follower clips on every positive peak.
+     - serious
+     - lvt PMOS pair and tail, and the baseband common mode lowered to
+       0.35 V.
+     - ``buffer_sweep`` at ss_cold prints the tail's Vds from 0.20 to
+       0.50 V. ``buffer_loop`` at the top of the input range.
+   * - R11
+     - A differential pair at a 0.9 V clock common mode leaves about 0.05 V
+       for its tail at ss_cold, and the edges slow at 2 GHz.
+     - moderate
+     - The clock is AC-coupled into self-biased inverters.
+     - ``lo_phases`` at ss_cold and 2 GHz prints edge rates and the duty
+       cycle of every phase.
+   * - D1
+     - With the clocks stopped and seq_clk running, cnt_run rises while the
+       self-biased clock buffer idles near its threshold, and the dynamic
+       flop nodes can lose 0000. A plain Johnson counter that wakes in 0100
+       repeats an eight-state illegal loop for ever. The LO fundamental falls
+       7.7 dB and the 3rd harmonic rises about 15 dB, with ready high.
+     - serious
+     - The counter corrects itself with D3 = Q2 (Q1 + Q3), which equals Q2 on
+       every legal state. The added gate's load is balanced across phases.
+     - ``lo_recover`` starts the counter in 0100 at every corner, and the
+       project's own row ``counter_recovery`` requires it to return to the
+       legal sequence with 50% duty on every LO phase.
+   * - D2
+     - A bias that settles dead at ss_cold meets a start-up row read against
+       its own final value, and a wake-up row read against its own settled
+       amplitude passes a tiny steady output. The chain benches start
+       enabled, so their operating point can find the wanted state.
+     - serious
+     - ``startup`` compares the current with a reference instance enabled
+       from time zero at the same corner and fails beyond 5%. ``wakeup``
+       compares the output with a reference upconverter running from time
+       zero and fails beyond 1 dB.
+     - ``startup`` and ``wakeup`` at every corner, and the planted fault
+       ``tests/faults/no_startup.patch``, which the ``bias_start_ns`` row
+       must catch.
+
+Review of the first cut
+-----------------------
+
+The first cut of the blocks moved the plan in eight places: a 200 ohm match,
+a driver whose loop gain at 250 MHz is about -16 dB, the driver's sizes and
+header, an always-on bias start-up pull-up, the buffer's folded cascode and
+output shunt, the self-correcting counter, the footed LO driver, and
+reference-based start-up and wake-up checks. The changed plan was reviewed
+again by hand, from the specification and the plan alone. The findings and
+their outcome follow. A finding is marked wrong where a simulation or the
+netlist shows that its case does not arise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - A1
+     - The driver's header mirror is 80 : 1, not 250 : 1, so the driver
+       carries 1.75 mA at tt and pout falls to -9 to -13 dBm.
+     - serious
+     - Wrong. The header is 400 fingers of 5 um (2000 um) against a 5 um
+       diode, 400 : 1 nominal and about 250 : 1 at its drain voltage. The
+       plan's text had given the finger count as the width.
+     - ``driver_gain`` at tt reads 5.05 mA in the driver. ``chain`` at tt
+       reads 10.0 mA on vdda in all.
+   * - A2
+     - pout at ss_cold has only about 0.6 dB of margin from a driver-only
+       bench, and the chain adds the buffers' output impedance.
+     - moderate
+     - Measured in the chain at every corner (``pout_dbm``).
+     - ``chain`` at ss_cold. See the results table in the README.
+   * - A3
+     - Cc charges through Rf in 140 ns after drv_en at ss_cold, and drv_en
+       can come 94 ns after pd falls, so the output settles 234 ns after
+       release and ready has no margin.
+     - moderate
+     - Fixed. The wake-up run also showed the inverter railed for over
+       100 ns after drv_en, because the buffer outputs float up in
+       power-down. The driver now presets its input to its own trip point
+       for about 30 ns after its enable. The output settles within 1 dB
+       100, 130 and 90 ns after pd falls at tt, ss_cold and ff_hot, and
+       ready follows at 176 ns.
+     - ``wakeup`` at every corner (``wakeup_ns``, ``ready_margin_ns``).
+   * - A4
+     - Twin reference instances prove nothing if both start dead, and each
+       twin draws its own mismatch.
+     - moderate
+     - Already handled. The start-up reference is steered into its running
+       state by ``.nodeset`` and is not started from zero, and the planted
+       fault without the start-up device fails ``bias_start_ns`` at all
+       three corners (start_ns reads 300 ns, the record's length). The
+       wake-up row has no mismatch samples.
+     - ``startup`` and the ``no_startup`` fault.
+   * - A5
+     - The match attenuates 3LO and 5LO, so HR at rfout reads 55 to 70 dB,
+       close to the FFT floor, and the model must use the transfer from the
+       core's source at the bin frequencies.
+     - moderate
+     - Wrong for the floor. The chain reads HR3 of 60.3 dB at tt on nominal
+       devices and 53.3 dB on its worst sample. The
+       read-out's own floor on an ideal tone is below -70 dBc (pytest), and
+       halving the transient's maximum step from 4 to 2 ps moves HR3, HR5 and
+       pout at tt by under 0.05 dB. The transfer needed by the model stays
+       with the model.
+     - ``chain`` at tt with a 2 ps and a 4 ps step. The model bench, to
+       come.
+   * - A6
+     - The always-on start-up pull-up could draw power-down current, or fight
+       the power-down clamp.
+     - moderate
+     - Wrong. In power-down the sense node is pulled up and the start-up
+       path is opened by its enable device in series.
+     - ``powerdown`` at ff_hot reads 0.37 uA for the whole macro.
+   * - A7
+     - With a 4 pF output shunt and 0.2 pF Miller capacitors the buffer has
+       32 to 43 degrees of phase margin at ss_cold.
+     - minor
+     - Wrong. The loop was simulated with its real load.
+     - ``buffer_loop`` reads 66.3, 67.1 and 67.9 degrees at tt, ss_cold and
+       ff_hot.
+   * - A8
+     - A match tuned to 250 MHz presents 75 ohm at LO and 231 ohm at 3LO
+       when LO is 100 MHz, so HR3 at rfout reads about 10 dB worse.
+     - minor
+     - Fixed. The off-core network in the benches is tuned to the bench's
+       carrier, as a board would be for each carrier.
+     - ``chain`` at 100 MHz (``function_lo_100mhz``).

@@ -1,0 +1,105 @@
+* Output driver
+
+.subckt driver sum_p sum_n rfout en ib vdda vss
+
+* Bias diode and enable
+* At ss_cold the inverter needs about 1.57 V, so the header sits in triode and the
+* inverter's own threshold sets the current. The finger count was set for a header drop
+* under 50 mV there. At tt and ff_hot the header saturates at about 0.2 V and mirrors
+* roughly 500 : 1 rather than 900 : 1, for 9.8 mA at tt and 17 mA at ff_hot.
+xdiode pg pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 um: one header finger
+xpass pg en ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: under 20 mV at 20 uA
+xrelease pg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: holds pg at vdda when off
+
+* Wake-up kick on the header gate
+* The 20 uA from the bias alone would take about 300 ns to pull the header gate down
+* by 1 V, so the falling enable complement couples pg most of the way at once. The
+* diode pulls it back from any overshoot within a few ns.
+xenb_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: drives the kick capacitor in 1 ns
+xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: half the PMOS
+xkick1 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 5 x 1.8 pF: about the header gate capacitance
+xkick2 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xkick1
+xkick3 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xkick1
+xkick4 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xkick1
+xkick5 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xkick1
+
+* Supply header
+* High threshold keeps the power-down leakage near 10 nA at ff_hot, where an lvt header
+* of this width would leak about 0.4 mA.
+xheader vdi pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4500 l=0.15 nf=900 ad=652.5 as=652.5 pd=5022 ps=5022 ; 900 x 5 um: 49 mV in triode at 4 mA, ss_cold
+
+* Inverter supply decoupling
+* The inverter must see a stiff supply at 250 MHz, or the header would turn its PMOS
+* into a current source and the stage would stop swinging class AB.
+xdecap1 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 11 x 1.8 pF: 36 ohm at 250 MHz
+xdecap2 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap3 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap4 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap5 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap6 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap7 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap8 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap9 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap10 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+xdecap11 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xdecap1
+
+* Class-AB inverter
+* The gate capacitance through Cc against the core's 185 ohm costs more gain than gm
+* adds, so the PMOS runs at its minimum length of 0.35 um. It carries the current with
+* little more than half the gate area of an L 0.5 device and leaves the header headroom
+* at ss_cold.
+xn rfout x vss vss sky130_fd_pr__nfet_01v8_lvt w=350 l=0.2 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3 ; 35 x 10 um, L 0.2: gm 94 mS at tt, 64 mS at ss_cold
+xp rfout x vdi vdi sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=58 pd=423.2 ps=423.2 ; 40 x 10 um, L 0.35: 0.87 pF gate at tt, trip near 0.75 V
+
+* Feedback resistor
+* Rf mainly sets the DC point. The loop gain at 250 MHz is then about -17 dB, which keeps
+* the input impedance high against the core's 185 ohm.
+xrf rfout x vss sky130_fd_pr__res_high_po w=1.41 l=40 ; 40 um: 10.1 kohm
+
+* Coupling capacitors
+* Cd matches Cc so that sum_p and sum_n charge alike when the driver wakes up.
+xcc1 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 11 x 1.8 pF: 30 ohm at 265 MHz
+xcc2 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc3 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc4 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc5 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc6 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc7 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc8 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc9 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc10 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc11 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd1 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd2 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd3 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd4 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd5 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd6 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd7 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd8 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd9 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd10 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd11 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+
+* Wire load estimates
+* The MIM bottom plates face sum_p and sum_n, about 1% of the plate.
+cw_bottom_p sum_p vss 0.2p
+cw_bottom_n sum_n vss 0.2p
+cw_x x vss 30f
+cw_vdi vdi vss 50f
+cw_pg pg vss 50f
+
+* Input preset after the enable
+* While the driver is off, the baseband nodes float up toward vdda, so when the buffers
+* wake, sum_p falls by more than 1 V and Cc drives x far below the trip point. Through
+* Rf alone the inverter then sits railed for over 100 ns. For about 30 ns after the
+* enable rises, two series switches short x to rfout, so the inverter holds its own trip
+* point while Cc charges. The delayed enable then opens them.
+xsetr en setd vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 0.35 x 50 um: about 45 kohm
+xsetc setd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF: about 30 ns to the inverter threshold
+xsetb_p setb setd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hvt: no leakage with setd low in power-down
+xsetb_n setb setd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: drives two switch gates
+xset1 x en setm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.5 ps=32.2 ; 20 um: about 25 ohm, Cc charges in about 1 ns
+xset2 setm setb rfout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.5 ps=32.2 ; matches xset1
+
+.ends driver
