@@ -1,0 +1,142 @@
+# gosweave
+
+gosweave is a quadrature harmonic-rejection upconverter hard macro on SKY130, for the sub-GHz transmitter of a low-power microcontroller. It turns an I/Q baseband pair into a single sideband at LO + fbb for an LO from 100 to 250 MHz, and rejects the 3rd and 5th LO harmonics without trimming.
+
+An eight-phase LO from a TSPC Johnson counter drives six passive NMOS quads. The I quads sit at -45, 0 and +45 degrees of LO and the Q quads at +45, +90 and +135 degrees, weighted 5 : 7 : 5 res_high_po unit conductances, so each path sees an eight-step sampled sine with no 3rd or 5th harmonic. The quads sum into a resistive-feedback lvt inverter that drives 50 ohm through an off-core DC block and L-match. Edge skew and branch mismatch, not the weights, set the rejection, so the counter's phases are matched to about a picosecond and every branch is built from unit devices.
+
+```
+clk_p/n (8 x LO) -> clkbuf -> johnson (4 TSPC flops) -> ph[7:0] -> lodrv x8 (vclk) -> lo[7:0]
+                                                                                       |
+bbi/bbq (DAC, 1 kohm) -> bbbuf x4 -> bb_ip/in/qp/qn ----------------------------> core (6 quads, 68 R units)
+                                                                                       | sum_p        | sum_n
+                                                                           driver: Cc, lvt inverter, Rf   Cd to vss
+                                                                                       |
+                                                        rfout -> 100 pF DC block -> L-match (Q 10) -> 50 ohm
+pd, seq_clk -> sequencer -> bias_en, cnt_run, buf_en, drv_en, ready;    bias -> one current per client
+```
+
+| Block | File | What it is |
+|---|---|---|
+| Clock buffer | `spice/clkbuf.spice` | AC-coupled self-biased inverters, squared to one clock at vdda levels |
+| TSPC flop | `spice/tspc_dff.spice` | two matched TSPC cores, one fed with D and one with its complement, so Q and QB leave through equal paths |
+| Johnson counter | `spice/johnson.spice` | four flops with D3 = Q2 (Q1 + Q3), which returns any illegal state to the legal loop, and matched phase buffers |
+| LO driver | `spice/lodrv.spice` | one inverter on vclk with a footer that is off in power-down |
+| Baseband buffer | `spice/bbbuf.spice` | lvt PMOS input, folded cascode, floating class-AB output, unity-gain follower |
+| Core | `spice/core.spice` | 136 lvt switch units, 24 gate dummies and 68 res_high_po units of about 6.3 kohm |
+| Output driver | `spice/driver.spice` | Cc into an lvt inverter with Rf, supply current from an hvt header mirrored from the bias, decoupled supply, Cd = Cc on sum_n |
+| Bias | `spice/bias.spice` | beta multiplier with an always-armed start-up, one 20 uA sink per client |
+| Sequencer | `rtl/sequencer.sv` | bias at once, then a two-flop synchroniser and a thermometer of enables, synthesised to sky130_fd_sc_hd |
+| Analog top | `spice/upconverter.spice` | every analog block, with the enables as pins and estimated wire loads |
+| Macro | `spice/gosweave.spice` | the upconverter and the sequencer's gate netlist |
+
+## Status
+
+The whole chain is first-cut transistors and works at every corner on the schematic. The core is not drawn yet, so no figure below comes from an extracted layout. The model, the sequencer's self-checking bench, Verilator and the OpenROAD flow are not built yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
+
+## Results
+
+Every figure below comes from the schematic, with estimated wire loads and junction areas, and was printed by the named bench under `signoff`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), with both supplies at the corner's voltage. "Samples" are the six fixed-seed mismatch samples of the row. Limits are the specification's.
+
+| Figure | Bench | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | 51.11 | 53.7 | 60.65 | at least 32 dB |
+| Worse of HR3 and HR5, 250 MHz LO, nominal devices | `chain` | 56.23 | n/a | n/a | at least 32 dB |
+| Worse of HR3 and HR5, 100 MHz LO, nominal devices | `chain` | 55.65 | 55.59 | 61.13 | at least 32 dB |
+| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | -3.727 | -4.346 | -4.053 | at least -6 dBm |
+| Active power, 250 MHz LO | `chain` | 28.7 | n/a | n/a | at most 30 mW |
+| Worse ripple sideband, 50 mV on vclk | `ripple` | -53.57 | -50.37 | -65.61 | at most -40 dBc |
+| Wake-up to within 1 dB, 100 MHz LO | `wakeup` | 99.95 | 129.9 | 89.95 | at most 250 ns |
+| Power-down current, both supplies | `powerdown` | n/a | n/a | 0.1427 | at most 2 uA |
+| Buffer phase margin | `buffer_loop` | 66.26 | 67.07 | 67.89 | at least 45 deg (stretch 60) |
+| Driver phase margin | `driver_loop` | 67.47 | 62.54 | 73.37 | at least 45 deg |
+| Bias start-up | `startup` | 15.07 | 15.57 | 14.62 | at most 80 ns |
+| Counter recovery from 0100 (1 = recovered) | `lo_recover` | 1 | 1 | 1 | project row, at least 1 |
+
+"n/a" marks a corner where the specification states no row for that figure. The figures come from the sign-off run of `.ci/run` on a clean clone. At tt with nominal devices, `chain` reads HR3 56.2 dB, HR5 68.4 dB, image rejection 60.2 dB, pout -3.64 dBm, 28.7 mW (15.4 mA from vdda) and an rfout DC level of 764 mV. The image is 35.9 dB down or better on every sample. `powerdown` at ff_hot reads 0.141 uA on vdda and 0.001 uA on vclk. With vdda at 1.62 V and vclk at 1.98 V (ff, 85 C, `powerdown` run once outside CI with the first cut of the driver) it read 0.118 uA in all, and 0.123 uA with vdda at 1.80 V.
+
+![Spectrum at rfout](doc/plots/spectrum_tt.png)
+
+![Wake-up envelope](doc/plots/wakeup_tt.png)
+
+The spectrum shows the chain at tt. The tones at twice and three times LO + fbb (bins 34 and 51) are harmonics of the wanted tone, which no row reads. The wake-up plot compares the carrier at the load after pd falls with a copy enabled from time zero. The overshoot near 80 ns follows the driver's enable.
+
+One chain run at tt takes 268 s of CPU time on one thread (its ngspice deck timed alone under `/usr/bin/time`, one 64 ns window after 100 ns of settling, 4 ps maximum step). Two consecutive windows at tt agree within 0.19 dB on HR3, HR5 and pout (`chain` at tt with `--at windows=2`), and on the first cut of the driver, halving the maximum step to 2 ps moved them by under 0.05 dB. For some chain and ripple runs the operating point is found only by ngspice's transient fallback, which signoff notes.
+
+Noise is not reported yet. ngspice has no periodic noise analysis, so the noise of this clocked circuit will be an estimate from `.noise` when it is added.
+
+## Quick start
+
+You need ngspice, Yosys, Icarus Verilog, Python 3 and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). You also need `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+
+Run the chain bench at typical, which prints HR3, HR5, the image, pout and the power:
+
+```
+make chain
+```
+
+Pass the tests (the sequencer trace in Icarus and the read-out's pytest cases):
+
+```
+make test
+```
+
+Both commands install the Python packages they need. `make bench BENCH=ripple CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs the whole sign-off, which took 25 minutes of wall time on 8 cores in CI. CI (`.ci/run`) installs what it uses, builds everything from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` and prints its figures as `name = number`. Signals come through real source impedances (the DAC through 1 kohm, the clocks from 50 ohm), and every block is loaded by its next stage. The steady-state benches instantiate the upconverter with its enables held at vdda. The wakeup and powerdown benches instantiate the macro with the sequencer acting.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| `chain` | I/Q tone at LO/16, 250 MHz LO | `hr3_db`, `hr5_db`, `hr_db`, `image_db`, `pout_dbm`, `power_mw`, `rfout_dc_mv`, `window_delta_db` |
+| `ripple` | DC baseband, 50 mV at 15.625 MHz through 1 ohm on vclk | `sideband_lower_dbc`, `sideband_upper_dbc`, `sideband_dbc` |
+| `wakeup` | pd released under the sequencer, 100 MHz LO, against a copy enabled from time zero | `wakeup_ns`, `ready_ns`, `ready_margin_ns`, `final_db` |
+| `powerdown` | pd high, clocks stopped | `ivdda_ua`, `ivclk_ua`, `ipd_ua` |
+| `buffer_loop` | follower loop broken at its inverting input, real core load | `pm_deg`, `ugf_mhz`, `dc_gain_db` |
+| `driver_loop` | driver loop broken inside Rf, with Cc, DC block, match and 50 ohm | `pm_deg`, `ugf_mhz`, `loop_gain_db_250mhz` |
+| `startup` | bias enabled from all nodes at zero, against a copy steered into its running state | `start_ns`, `ramp_ns`, `ib_ua` |
+| `lo_phases` | clock buffer, counter and LO drivers into the real core | duty cycle, edge times and skew of every phase |
+| `lo_recover` | counter started in the illegal state 0100 | `recover_cycles`, `recovered` |
+| `lo_powerdown` | LO path in power-down, clocks stopped | `ivdda_ua`, `ivclk_ua` |
+| `buffer_sweep` | follower swept from 0.20 to 0.50 V, and a full-scale tone | `tail_vds_min_mv`, `hd3_db` |
+| `driver_gain` | driver fed from the core at a static LO state, off-core network | `gain_db`, `pout_dbm`, `idrv_ma` |
+| `core_check` | core with static LO and stiff baseband | `switch_share_pct`, `r_unit_ohm`, `ratio_error_pct` |
+
+The off-core network of every bench (`benches/offcore.inc`) is a 100 pF DC block, a shunt capacitor and a series inductor with a Q of 10 that transform 50 ohm to about 200 ohm at the carrier. Harmonics are read at rfout, ahead of the match, by a coherent FFT over exactly 16 LO periods (`scripts/harmonics.py`), in bins 17 (LO + fbb), 47 (3LO - fbb), 81 (5LO + fbb) and 15 (the image).
+
+## Signal interface
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| vdda | supply | 1.62 to 1.98 V | bias, buffers, driver, clock buffer, counter, sequencer |
+| vclk | supply | 1.62 to 1.98 V | LO drivers only, independent of vdda |
+| vss | ground | 0 V | |
+| clk_p, clk_n | input | 0.8 to 2.0 GHz | differential clock at eight times LO, 0.4 V peak per side around 0.9 V, AC-coupled inside |
+| bbi_p, bbi_n, bbq_p, bbq_n | input | 0.35 V common mode | up to 0.15 V peak per side |
+| seq_clk | input | vdda CMOS | 64 MHz sequencer clock |
+| pd | input | vdda CMOS | high powers the macro down and resets the sequencer at once |
+| ready | output | vdda CMOS | high once the output has settled |
+| rfout | output | 100 to 250 MHz | to the off-core DC block and L-match |
+
+After pd falls, bias_en rises at once, cnt_run follows the synchroniser by two seq_clk cycles, buf_en and drv_en by three, and ready by ten (`make test` prints the trace).
+
+## Key parameters
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| LO frequency | 100 | 250 | 250 | MHz |
+| Clock input frequency (8 x LO) | 800 | 2000 | 2000 | MHz |
+| Baseband frequency in the benches (LO/16) | | 15.625 | | MHz |
+| Baseband common mode | | 0.35 | | V |
+| Baseband swing, each side | | | 0.15 | V peak |
+| vdda, vclk | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| seq_clk | | 64 | | MHz |
+| Load after the off-core match | | 50 | | ohm |
+| Match input impedance at the carrier | | 200 | | ohm |
+
+## Documents
+
+- `doc/design_review.rst` holds the review of the plan and of the first cut, each finding with its fix and the run that covers it.
+- `doc/failures.md` holds the design failures met so far, with their causes and fixes.
+- `doc/plots/` holds the datasheet plots, written by `scripts/plots.py` from bench records (`make plots`). Do not edit them by hand.
