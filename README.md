@@ -2,7 +2,7 @@
 
 gosweave is a quadrature harmonic-rejection upconverter hard macro on SKY130, for the sub-GHz transmitter of a low-power microcontroller. It turns an I/Q baseband pair into a single sideband at LO + fbb for an LO from 100 to 250 MHz, and rejects the 3rd and 5th LO harmonics without trimming.
 
-An eight-phase LO from a TSPC Johnson counter drives six passive NMOS quads. The I quads sit at -45, 0 and +45 degrees of LO and the Q quads at +45, +90 and +135 degrees, weighted 5 : 7 : 5 res_high_po unit conductances, so each path sees an eight-step sampled sine with no 3rd or 5th harmonic. The quads sum into a resistive-feedback lvt inverter that drives 50 ohm through an off-core DC block and L-match. Edge skew and branch mismatch, not the weights, set the rejection, so the counter's phases are matched to about a picosecond and every branch is built from unit devices.
+An eight-phase LO from a TSPC Johnson counter drives six passive NMOS quads. The I quads sit at -45, 0 and +45 degrees of LO and the Q quads at +45, +90 and +135 degrees, weighted 5 : 7 : 5 res_high_po unit conductances, so each path sees an eight-step sampled sine with no 3rd or 5th harmonic. The quads sum into a resistive-feedback lvt inverter that drives 50 ohm through an off-core DC block and L-match. Edge skew and branch mismatch, not the weights, set the rejection, so the counter's rising edges are matched to about a picosecond and every branch is built from unit devices.
 
 ```
 clk_p/n (8 x LO) -> clkbuf -> johnson (4 TSPC flops) -> ph[7:0] -> lodrv x8 (vclk) -> lo[7:0]
