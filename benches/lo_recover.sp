@@ -4,16 +4,14 @@ Eight-phase LO path, recovery from an illegal counter state
 .param cycles=16
 
 .include spice/johnson.spice
+.include benches/sources.inc
 
 * Supplies
 vdda vdda 0 {vdd}
 vclk vclk 0 {vclk}
 
 * Clock at eight times LO, idle at its common mode until tstart
-vclk_p clk_p_src 0 sin(0.9 0.4 {8*flo} {tstart} 0 0)
-vclk_n clk_n_src 0 sin(0.9 0.4 {8*flo} {tstart} 0 180)
-rclk_p clk_p_src clk_p 50
-rclk_n clk_n_src clk_n 50
+xclock clk_p clk_n clock_source freq={8*flo} delay={tstart}
 
 * Enables held high from the start
 ven en_src 0 {vdd}

@@ -1,9 +1,9 @@
 * Bench sources
 
 * Differential clock from 50 ohm per side, 0.4 V peak around 0.9 V
-.subckt clock_source clk_p clk_n params: freq=2e9
-vp p_src 0 sin(0.9 0.4 {freq} 0 0 0)
-vn n_src 0 sin(0.9 0.4 {freq} 0 0 180)
+.subckt clock_source clk_p clk_n params: freq=2e9 delay=0
+vp p_src 0 sin(0.9 0.4 {freq} {delay} 0 0)
+vn n_src 0 sin(0.9 0.4 {freq} {delay} 0 180)
 rp p_src clk_p 50
 rn n_src clk_n 50
 .ends clock_source

@@ -31,7 +31,7 @@ pd, seq_clk -> sequencer -> bias_en, cnt_run, buf_en, drv_en, ready;    bias -> 
 
 ## Status
 
-The whole chain is first-cut transistors and works at every corner on the schematic. The core is not drawn yet, so no figure below comes from an extracted layout. The model, the sequencer's self-checking bench, Verilator and the OpenROAD flow are not built yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
+The whole chain is first-cut transistors and works at every corner on the schematic. The core is not drawn yet, so no figure below comes from an extracted layout. The model, the sequencer's self-checking bench, Verilator and the OpenROAD flow are not built yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints. The crossing runs of the specification's ranges, which each block's shortest bench must pass before the corners count as closed, have been made only for power-down with split supplies (vdda 1.62 and 1.80 V against vclk 1.98 V at ff, 85 C, in `powerdown` and `lo_powerdown`) and for `buffer_loop` at ff_hot with 1.62 V and at ss_cold with 1.98 V. The other crossings have not been run yet.
 
 ## Results
 

@@ -79,3 +79,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 Attempt 1 moved the limit to the header (156 mV across it at ss_cold) and raised gds, which cost 0.6 to 0.85 dB at tt and ff_hot. Attempt 5 is the design, and `chain` at ss_cold reads -3.87 to -4.30 dBm over the six samples. The larger header gate needed 9 pF of wake-up kick instead of 3.6 pF, or vdi came up slowly and the ss_cold wake-up grew from 158 to 173 ns. More current alone does not help at ff_hot, where 17 mA reads below 9 mA with the same devices, because of large-signal compression.
 
+## Sign-off configuration
+
+**Planted fault did not apply.** The first whole sign-off run reported the `no_startup` fault as an error, because its patch carried comment lines of `spice/bias.spice` that had since changed, and its hunk failed. The patch was regenerated with `diff -u` against the committed file, and the fault run now fails `bias_start_ns` at all three corners (start_ns reads 300 ns, the record's length).
+
+**Wake-up row could not run.** In the same run `wakeup_ns` stopped with "no file spice/sequencer.spice". A row that sweeps vdd makes signoff read each instantiated cell's schematic for its supply ports, and the sequencer had only its synthesised netlist. The configuration now names that netlist as the sequencer's schematic too.
