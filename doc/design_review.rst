@@ -164,8 +164,9 @@ netlist shows that its case does not arise.
      - Wrong. The header is 400 fingers of 5 um (2000 um) against a 5 um
        diode, 400 : 1 nominal and about 250 : 1 at its drain voltage. The
        plan's text had given the finger count as the width.
-     - ``driver_gain`` at tt reads 5.05 mA in the driver. ``chain`` at tt
-       reads 10.0 mA on vdda in all.
+     - ``driver_gain`` at tt read 5.05 mA in the first cut of the driver.
+       The sign-off run of CI reads 15.4 mA on vdda in all from ``chain``
+       at tt, with the final driver's larger header.
    * - A2
      - pout at ss_cold has only about 0.6 dB of margin from a driver-only
        bench, and the chain adds the buffers' output impedance.
@@ -199,11 +200,11 @@ netlist shows that its case does not arise.
        close to the FFT floor, and the model must use the transfer from the
        core's source at the bin frequencies.
      - moderate
-     - Wrong for the floor. The chain reads HR3 of 60.3 dB at tt on nominal
-       devices and 53.3 dB on its worst sample. The
+     - Wrong for the floor. In the sign-off run of CI the chain reads HR3 of
+       56.2 dB at tt on nominal devices and 51.1 dB on its worst sample. The
        read-out's own floor on an ideal tone is below -70 dBc (pytest), and
-       halving the transient's maximum step from 4 to 2 ps moves HR3, HR5 and
-       pout at tt by under 0.05 dB. The transfer needed by the model stays
+       halving the transient's maximum step from 4 to 2 ps moved HR3, HR5 and
+       pout at tt by under 0.05 dB on the first cut of the driver. The transfer needed by the model stays
        with the model.
      - ``chain`` at tt with a 2 ps and a 4 ps step. The model bench, to
        come.
@@ -213,7 +214,8 @@ netlist shows that its case does not arise.
      - moderate
      - Wrong. In power-down the sense node is pulled up and the start-up
        path is opened by its enable device in series.
-     - ``powerdown`` at ff_hot reads 0.37 uA for the whole macro.
+     - ``powerdown`` at ff_hot reads 0.143 uA for the whole macro in the
+       sign-off run of CI.
    * - A7
      - With a 4 pF output shunt and 0.2 pF Miller capacitors the buffer has
        32 to 43 degrees of phase margin at ss_cold.
