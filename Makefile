@@ -6,9 +6,9 @@ CORNER ?= tt
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG = signoff/gosweave.toml
 
-.PHONY: all setup rtl test chain bench plots signoff clean
+.PHONY: all setup rtl layout layout-plot test chain bench plots signoff clean
 
-all: rtl
+all: rtl layout
 
 # Python packages for the scripts and tests
 build/.setup: requirements.txt
@@ -38,11 +38,28 @@ build/rtl/sequence_run: rtl/sequencer.sv tests/rtl/sequence_run.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# Core layout: Magic draws the core from the kit's generators
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	@echo "layout: drawing the core"
+	@rm -f $@
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || (tail -20 build/layout/core.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/core.log; exit 1)
+	@grep "^core size" build/layout/core.log
+
+layout-plot: build/layout/core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/core_layout.png
+
 # Unit tests and the sequencer trace
 test: setup rtl build/rtl/sequence_run
-	@echo "test: sequencer wake-up trace in Icarus"
+	@echo "test: printed sequencer wake-up trace in Icarus (not a test, it checks nothing)"
 	vvp -n build/rtl/sequence_run
-	@echo "test: harmonic read-out"
+	@echo "test: read-out and record reader cases in pytest"
 	$(PYTHON) -m pytest -v tests
 
 # Main bench: the whole chain at one corner

@@ -253,12 +253,4 @@ xd_lo6_n1 sum_n lo6 sum_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.5
 xd_lo6_n2 sum_n lo6 sum_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; same unit as a switch
 xd_lo6_n3 sum_n lo6 sum_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; same unit as a switch
 
-* Wire load estimates
-cw_sum_p sum_p vss 50f
-cw_sum_n sum_n vss 50f
-cw_bb_ip bb_ip vss 30f
-cw_bb_in bb_in vss 30f
-cw_bb_qp bb_qp vss 30f
-cw_bb_qn bb_qn vss 30f
-
 .ends core
