@@ -1,33 +1,31 @@
-Eight-phase LO path, recovery from an illegal counter state
+Eight-phase LO path, recovery from an illegal counter state and from a late clock
 .param flo=250e6
-.param tstart=2n
 .param cycles=16
+.param duty_tolerance=1
+
+* Copy illegal: clock from 2 ns, counter running from the start in 0100
+.param start_illegal=2n
+
+* Copy late: clock buffer enabled from the start with no clock, cnt_run at 1 ns, clock from 4 ns
+.param run_late=1n
+.param start_late=4n
 
 .include spice/johnson.spice
 .include benches/sources.inc
 
-* Supplies
-vdda vdda 0 {vdd}
-vclk vclk 0 {vclk}
-
-* Clock at eight times LO, idle at its common mode until tstart
-xclock clk_p clk_n clock_source freq={8*flo} delay={tstart}
-
-* Enables held high from the start
-ven en_src 0 {vdd}
-ren en_src en 50
-
-* Clock buffer, counter and drivers
-xclkbuf clk_p clk_n en ck vdda 0 clkbuf
-xcounter ck en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson
-xlodrv0 ph4 en lo0 vclk 0 lodrv
-xlodrv1 ph5 en lo1 vclk 0 lodrv
-xlodrv2 ph6 en lo2 vclk 0 lodrv
-xlodrv3 ph7 en lo3 vclk 0 lodrv
-xlodrv4 ph0 en lo4 vclk 0 lodrv
-xlodrv5 ph1 en lo5 vclk 0 lodrv
-xlodrv6 ph2 en lo6 vclk 0 lodrv
-xlodrv7 ph3 en lo7 vclk 0 lodrv
+* LO path with its real loads
+* buf_en takes the place of bias_en, which enables the clock buffer in the macro, and run of cnt_run.
+.subckt lo_path clk_p clk_n buf_en run vdda vclk
+xclkbuf clk_p clk_n buf_en ck vdda 0 clkbuf
+xcounter ck run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson
+xlodrv0 ph4 run 0 lo0 vclk 0 lodrv
+xlodrv1 ph5 run 0 lo1 vclk 0 lodrv
+xlodrv2 ph6 run 0 lo2 vclk 0 lodrv
+xlodrv3 ph7 run 0 lo3 vclk 0 lodrv
+xlodrv4 ph0 run vdda lo4 vclk 0 lodrv
+xlodrv5 ph1 run vdda lo5 vclk 0 lodrv
+xlodrv6 ph2 run vdda lo6 vclk 0 lodrv
+xlodrv7 ph3 run vdda lo7 vclk 0 lodrv
 
 * Core as the drivers' load, baseband and sum nodes held at 0.35 V
 xcore lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_ip bb_in bb_qp bb_qn sum_p sum_n 0 core
@@ -57,37 +55,59 @@ cw_lo4 lo4 0 30f
 cw_lo5 lo5 0 30f
 cw_lo6 lo6 0 30f
 cw_lo7 lo7 0 30f
+.ends lo_path
 
-* Start in the illegal state Q1..Q4 = 0100, with the clock buffer resting low
-.ic v(xcounter.xff1.q_z)={vdd} v(xcounter.xff1.b_z)=0 v(xcounter.q1)=0 v(xcounter.qb1)={vdd}
-.ic v(xcounter.xff2.q_z)=0 v(xcounter.xff2.b_z)={vdd} v(xcounter.q2)={vdd} v(xcounter.qb2)=0
-.ic v(xcounter.xff3.q_z)={vdd} v(xcounter.xff3.b_z)=0 v(xcounter.q3)=0 v(xcounter.qb3)={vdd}
-.ic v(xcounter.xff4.q_z)={vdd} v(xcounter.xff4.b_z)=0 v(xcounter.q4)=0 v(xcounter.qb4)={vdd}
-.ic v(xclkbuf.c_p)=0 v(xclkbuf.c_n)={vdd}
+* Supplies
+vdda vdda 0 {vdd}
+vclk vclk 0 {vclk}
+
+* Enables from 50 ohm, cnt_run of the late copy with a 100 ps edge
+ven en_src 0 {vdd}
+ren en_src en 50
+vrun run_src 0 pwl(0 0 {run_late} 0 {run_late + 100p} {vdd})
+rrun run_src run_late 50
+
+* Both copies, each with its own clock at eight times LO, idle at its common mode until it starts
+xclock_illegal clk_p_illegal clk_n_illegal clock_source freq={8*flo} delay={start_illegal}
+xillegal clk_p_illegal clk_n_illegal en en vdda vclk lo_path
+xclock_late clk_p_late clk_n_late clock_source freq={8*flo} delay={start_late}
+xlate clk_p_late clk_n_late en run_late vdda vclk lo_path
+
+* Start the illegal copy in Q1..Q4 = 0100, with its clock buffer resting low
+.ic v(xillegal.xcounter.xff1.q_z)={vdd} v(xillegal.xcounter.xff1.b_z)=0 v(xillegal.xcounter.q1)=0 v(xillegal.xcounter.qb1)={vdd}
+.ic v(xillegal.xcounter.xff2.q_z)=0 v(xillegal.xcounter.xff2.b_z)={vdd} v(xillegal.xcounter.q2)={vdd} v(xillegal.xcounter.qb2)=0
+.ic v(xillegal.xcounter.xff3.q_z)={vdd} v(xillegal.xcounter.xff3.b_z)=0 v(xillegal.xcounter.q3)=0 v(xillegal.xcounter.qb3)={vdd}
+.ic v(xillegal.xcounter.xff4.q_z)={vdd} v(xillegal.xcounter.xff4.b_z)=0 v(xillegal.xcounter.q4)=0 v(xillegal.xcounter.qb4)={vdd}
+.ic v(xillegal.xclkbuf.c_p)=0 v(xillegal.xclkbuf.c_n)={vdd}
 
 * Record values for .control
 vflo flo_probe 0 {flo}
-vts ts_probe 0 {tstart}
 vcy cycles_probe 0 {cycles}
+vtol tolerance_probe 0 {duty_tolerance}
+vts_illegal start_illegal_probe 0 {start_illegal}
+vts_late start_late_probe 0 {start_late}
 
-.tran 1p {tstart + cycles/(8*flo) + 3/flo} 0 2p
+.tran 1p {max(start_illegal, start_late) + cycles/(8*flo) + 3/flo} 0 2p
 
 .control
 set num_threads=1
-save v(ck) v(xcounter.q1) v(xcounter.q2) v(xcounter.q3) v(xcounter.q4)
-save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
-save v(vdda) v(vclk) v(flo_probe) v(ts_probe) v(cycles_probe)
+foreach copy illegal late
+  save v(x{$copy}.ck) v(x{$copy}.xcounter.q1) v(x{$copy}.xcounter.q2) v(x{$copy}.xcounter.q3) v(x{$copy}.xcounter.q4)
+  save v(x{$copy}.lo0) v(x{$copy}.lo1) v(x{$copy}.lo2) v(x{$copy}.lo3)
+  save v(x{$copy}.lo4) v(x{$copy}.lo5) v(x{$copy}.lo6) v(x{$copy}.lo7)
+end
+save v(vdda) v(vclk) v(flo_probe) v(cycles_probe) v(tolerance_probe) v(start_illegal_probe) v(start_late_probe)
 run
 
 let flo = v(flo_probe)[0]
 let tlo = 1/flo
 let tck = tlo/8
-let tstart = v(ts_probe)[0]
 let cycles = v(cycles_probe)[0]
+let tolerance = v(tolerance_probe)[0]
 let vd = v(vdda)[0]
 let vc = v(vclk)[0]
 let vh = vd/2
-let failures = 0
+let vlh = vc/2
 
 * Tabulate the legal states, coded 8*Q1 + 4*Q2 + 2*Q3 + Q4, and their successors
 let legal = vector(16)*0
@@ -109,91 +129,134 @@ let next[7] = 3
 let next[3] = 1
 let next[1] = 0
 
-* Read the state before the clock starts and once in every clock cycle
-* Each sample sits 0.8 of a period after a rising ck edge, when the flop outputs have settled.
-let state = vector(cycles + 1)
-let ts = tstart - tck
-let s1 = -1
-let s2 = -1
-let s3 = -1
-let s4 = -1
-meas tran s1 find v(xcounter.q1) at=$&ts
-meas tran s2 find v(xcounter.q2) at=$&ts
-meas tran s3 find v(xcounter.q3) at=$&ts
-meas tran s4 find v(xcounter.q4) at=$&ts
-let state[0] = 8*(s1 gt vh) + 4*(s2 gt vh) + 2*(s3 gt vh) + (s4 gt vh)
-let n = 1
-while n le cycles
-  let te = -1
-  meas tran te when v(ck)=$&vh rise=$&n td=$&tstart
-  if te < 0
-    echo "clock edge $&n not found"
-    let failures = failures + 1
-    break
+let start_states = vector(2)
+let recover_counts = vector(2)
+let duty_lows = vector(2)
+let duty_highs = vector(2)
+let measure_counts = vector(2)
+let copy_index = 0
+foreach copy illegal late
+  echo "copy $copy"
+  let tstart = v(start_{$copy}_probe)[0]
+  let failures = 0
+
+  * Read the state before the clock starts and once in every clock cycle
+  * Each sample sits 0.8 of a period after a rising ck edge, when the flop outputs have settled.
+  let state = vector(cycles + 1)
+  let n = 0
+  while n le cycles
+    let ts = tstart - tck
+    if n > 0
+      let te = -1
+      meas tran te when v(x{$copy}.ck)=$&vh rise=$&n td=$&tstart
+      if te < 0
+        echo "clock edge $&n not found"
+        let failures = failures + 1
+        break
+      end
+      let ts = te + 0.8*tck
+    end
+    let s1 = -1
+    let s2 = -1
+    let s3 = -1
+    let s4 = -1
+    meas tran s1 find v(x{$copy}.xcounter.q1) at=$&ts
+    meas tran s2 find v(x{$copy}.xcounter.q2) at=$&ts
+    meas tran s3 find v(x{$copy}.xcounter.q3) at=$&ts
+    meas tran s4 find v(x{$copy}.xcounter.q4) at=$&ts
+    if s1 < -0.5 or s2 < -0.5 or s3 < -0.5 or s4 < -0.5
+      echo "state $&n not read"
+      let failures = failures + 1
+      break
+    end
+    let state[n] = 8*(s1 gt vh) + 4*(s2 gt vh) + 2*(s3 gt vh) + (s4 gt vh)
+    let code = state[n]
+    echo "state_{$copy}_$&n = $&code"
+    let n = n + 1
   end
-  let ts = te + 0.8*tck
-  meas tran s1 find v(xcounter.q1) at=$&ts
-  meas tran s2 find v(xcounter.q2) at=$&ts
-  meas tran s3 find v(xcounter.q3) at=$&ts
-  meas tran s4 find v(xcounter.q4) at=$&ts
-  let state[n] = 8*(s1 gt vh) + 4*(s2 gt vh) + 2*(s3 gt vh) + (s4 gt vh)
-  let n = n + 1
-end
-let n = 0
-while n le cycles
-  let code = state[n]
-  echo "state_$&n = $&code"
-  let n = n + 1
+
+  * Count the cycles until every later state is legal and follows its predecessor
+  let recover = cycles
+  if failures = 0
+    let recover = 0
+    let n = 0
+    while n lt cycles
+      let code = state[n]
+      let nextcode = state[n + 1]
+      if legal[code] = 0 or next[code] ne nextcode
+        let recover = n + 1
+      end
+      let n = n + 1
+    end
+  end
+
+  * Measure the LO duty cycle over the last LO period
+  let tend = tstart + cycles*tck + tlo/4
+  let duty_min = 100
+  let duty_max = 0
+  foreach net lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+    let tr1 = -1
+    let tr2 = -1
+    let tf1 = -1
+    meas tran tr1 when v(x{$copy}.{$net})=$&vlh rise=1 td=$&tend
+    meas tran tr2 when v(x{$copy}.{$net})=$&vlh rise=2 td=$&tend
+    if tr1 > 0
+      let ta = tr1
+      meas tran tf1 when v(x{$copy}.{$net})=$&vlh fall=1 td=$&ta
+    end
+    if tr1 < 0 or tr2 < 0 or tf1 < 0
+      echo "duty measure failed on $net"
+      let failures = failures + 1
+      let duty_min = 0
+      let duty_max = 100
+    else
+      let duty = 100*(tf1 - tr1)/(tr2 - tr1)
+      echo "duty_{$net}_{$copy} = $&duty"
+      if duty < duty_min
+        let duty_min = duty
+      end
+      if duty > duty_max
+        let duty_max = duty
+      end
+    end
+  end
+
+  let start_states[copy_index] = state[0]
+  let recover_counts[copy_index] = recover
+  let duty_lows[copy_index] = duty_min
+  let duty_highs[copy_index] = duty_max
+  let measure_counts[copy_index] = failures
+  let copy_index = copy_index + 1
 end
 
-* Count the cycles until every later state is legal and follows its predecessor
-let recover = 0
-let n = 0
-while n lt cycles
-  let code = state[n]
-  let nextcode = state[n + 1]
-  if legal[code] = 0 or next[code] ne nextcode
-    let recover = n + 1
-  end
-  let n = n + 1
-end
-let recovered = (recover le cycles - 8) and (failures = 0)
-let start_state = state[0]
+* Judge each copy after its duty checks
+* The illegal copy must really have started in 0100, or it tests nothing.
+let legal_run = (recover_counts le cycles - 8) and (measure_counts = 0)
+let legal_run = legal_run and (duty_lows ge 50 - tolerance) and (duty_highs le 50 + tolerance)
+let start_state = start_states[0]
+let recover_cycles = recover_counts[0]
+let duty_lo_min = duty_lows[0]
+let duty_lo_max = duty_highs[0]
+let measure_failures = measure_counts[0]
+let recovered = legal_run[0] and (start_state = 4)
+let late_clock_start_state = start_states[1]
+let late_clock_recover_cycles = recover_counts[1]
+let late_clock_duty_min = duty_lows[1]
+let late_clock_duty_max = duty_highs[1]
+let late_clock_measure_failures = measure_counts[1]
+let late_clock_recovered = legal_run[1]
+echo "duty_tolerance = $&tolerance"
 echo "start_state = $&start_state"
-echo "recover_cycles = $&recover"
+echo "recover_cycles = $&recover_cycles"
+echo "duty_lo_min = $&duty_lo_min"
+echo "duty_lo_max = $&duty_lo_max"
+echo "measure_failures = $&measure_failures"
 echo "recovered = $&recovered"
-
-* Check the LO duty cycle over the last LO period
-let tend = tstart + cycles*tck + tlo/4
-let vlh = vc/2
-let duty_min = 100
-let duty_max = 0
-foreach net lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
-  let tr1 = -1
-  let tr2 = -1
-  let tf1 = -1
-  meas tran tr1 when v($net)=$&vlh rise=1 td=$&tend
-  meas tran tr2 when v($net)=$&vlh rise=2 td=$&tend
-  if tr1 > 0
-    let ta = tr1
-    meas tran tf1 when v($net)=$&vlh fall=1 td=$&ta
-  end
-  if tr1 < 0 or tr2 < 0 or tf1 < 0
-    echo "duty measure failed on $net"
-    let failures = failures + 1
-  else
-    let duty = 100*(tf1 - tr1)/(tr2 - tr1)
-    echo "duty_$net = $&duty"
-    if duty < duty_min
-      let duty_min = duty
-    end
-    if duty > duty_max
-      let duty_max = duty
-    end
-  end
-end
-echo "duty_lo_min = $&duty_min"
-echo "duty_lo_max = $&duty_max"
-echo "measure_failures = $&failures"
+echo "late_clock_start_state = $&late_clock_start_state"
+echo "late_clock_recover_cycles = $&late_clock_recover_cycles"
+echo "late_clock_duty_min = $&late_clock_duty_min"
+echo "late_clock_duty_max = $&late_clock_duty_max"
+echo "late_clock_measure_failures = $&late_clock_measure_failures"
+echo "late_clock_recovered = $&late_clock_recovered"
 .endc
 .end

@@ -1,7 +1,12 @@
 gosweave wake-up from power-down under the sequencer
 .param flo=100e6
-.param release=30n
-.param span=250n
+.param seq_period=15.625n
+.param seq_delay=3n
+.param span=350n
+
+* Release pd 1 ns after a seq_clk rising edge, past the flops' removal time at every corner.
+* This is the worst phase, because the synchroniser then waits almost a whole cycle.
+.param release={seq_delay + 2*seq_period + 1n}
 
 .include spice/gosweave.spice
 .include spice/upconverter.spice
@@ -13,10 +18,10 @@ gosweave wake-up from power-down under the sequencer
 vdda vdda 0 {vdd}
 vclk vclk 0 {vclk}
 
-* Power-down released at 30 ns, sequencer clock at 64 MHz
+* Power-down release, sequencer clock at 64 MHz
 vpd pd_src 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
 rpd pd_src pd 50
-xseq_clk seq_clk logic_clock period=15.625n delay=3n
+xseq_clk seq_clk logic_clock period={seq_period} delay={seq_delay}
 
 * Macro leaving power-down, baseband at DC with full scale on I
 xclock clk_p clk_n clock_source freq={8*flo}

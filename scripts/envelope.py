@@ -11,42 +11,55 @@ import numpy as np
 from records import WaveError, column, read_info, read_wave
 
 POINTS = 64
+STEPS_PER_PERIOD = 16
 WINDOW_DB = 1.0
 SETTLED_PERIODS = 5
 
 
 def carrier_amplitude(time, values, flo):
-    """Peak amplitude of the LO carrier in each whole LO period; returns (period ends, amplitudes)."""
+    """Peak amplitude of the LO carrier over one LO period, slid along the record.
+
+    Returns (window centres, amplitudes), one window every 1/16 of a period.
+    """
     period = 1.0 / flo
     count = int(math.floor((time[-1] - time[0]) / period))
     if count < SETTLED_PERIODS:
         raise WaveError(f"the record holds {count} LO periods, fewer than {SETTLED_PERIODS}")
-    ends = []
-    amplitudes = []
+    starts = time[0] + np.arange((count - 1) * STEPS_PER_PERIOD + 1) * (period / STEPS_PER_PERIOD)
+    grid = starts[:, None] + np.arange(POINTS)[None, :] * (period / POINTS)
+    sample = np.interp(grid.ravel(), time, values).reshape(grid.shape)
     phase = np.exp(-2j * np.pi * np.arange(POINTS) / POINTS)
-    for index in range(count):
-        start = time[0] + index * period
-        grid = start + np.arange(POINTS) * (period / POINTS)
-        sample = np.interp(grid, time, values)
-        amplitudes.append(abs(np.sum(sample * phase)) * 2.0 / POINTS)
-        ends.append(start + period)
-    return np.array(ends), np.array(amplitudes)
+    amplitudes = np.abs(sample @ phase) * 2.0 / POINTS
+    return starts + period / 2, amplitudes
 
 
-def wakeup_time(ends, amplitude, settled, release, window_db=WINDOW_DB):
+def final_level(centres, amplitude, period):
+    """Mean amplitude of the windows that lie within the last few periods."""
+    last = centres >= centres[-1] - (SETTLED_PERIODS - 1) * period
+    return float(np.mean(amplitude[last]))
+
+
+def wakeup_time(centres, amplitude, settled, release, period, window_db=WINDOW_DB):
     """Time from release until the amplitude enters and stays within window_db of settled.
 
-    Returns (time, final_db): time is None where the record ends outside the window.
+    Returns (time, final_db). The time is None when the record ends outside the window,
+    because the settling time then cannot be measured.
     """
     level = 20.0 * np.log10(np.maximum(amplitude, 1e-30) / settled)
-    final_db = float(np.mean(level[-SETTLED_PERIODS:]))
+    final_db = 20.0 * math.log10(max(final_level(centres, amplitude, period), 1e-30) / settled)
     outside = np.abs(level) > window_db
     if outside[-1] or abs(final_db) > window_db:
         return None, final_db
-    after = np.where(outside & (ends > release))[0]
+    after = np.where(outside & (centres > release))[0]
     if len(after) == 0:
         return 0.0, final_db
-    return float(ends[after[-1]] - release), final_db
+
+    # Interpolate the 1 dB crossing between the last window outside and the next
+    index = after[-1]
+    above = abs(level[index]) - window_db
+    below = window_db - abs(level[index + 1])
+    crossing = centres[index] + (centres[index + 1] - centres[index]) * above / (above + below)
+    return float(max(crossing - release, 0.0)), final_db
 
 
 def analyse(folder):
@@ -56,26 +69,34 @@ def analyse(folder):
     flo = info["flo_hz"]
     if flo <= 0:
         raise WaveError("flo_hz is not positive")
+    period = 1.0 / flo
     release = info["release_ns"] * 1e-9
-    ends, dut = carrier_amplitude(time, column(header, data, "v(load)"), flo)
+    if not time[0] <= release <= time[-1] - SETTLED_PERIODS * period:
+        raise WaveError(f"release at {info['release_ns']:.3f} ns leaves fewer than "
+                        f"{SETTLED_PERIODS} LO periods of the record after it")
+
+    # Read both envelopes and the settled level of the reference copy
+    centres, dut = carrier_amplitude(time, column(header, data, "v(load)"), flo)
     _, reference = carrier_amplitude(time, column(header, data, "v(load_ref)"), flo)
-    settled = float(np.mean(reference[-SETTLED_PERIODS:]))
+    settled = final_level(centres, reference, period)
     if not settled > 0:
         raise WaveError("the reference copy gives no carrier")
-    span = (time[-1] - release) * 1e9
-    wake, final_db = wakeup_time(ends, dut, settled, release)
-    figures = {
+    print(f"envelope: {len(time)} samples, release at {info['release_ns']:.3f} ns, "
+          f"reference carrier {settled * 1e3:.2f} mV", file=sys.stderr)
+
+    # Settling time, which fails when it cannot be measured
+    wake, final_db = wakeup_time(centres, dut, settled, release, period)
+    if wake is None:
+        raise WaveError(f"the output ends {final_db:.2f} dB from the reference copy or outside "
+                        f"{WINDOW_DB} dB of it, so its settling time cannot be measured")
+    wakeup_ns = wake * 1e9
+    return {
         "settled_mv": settled * 1e3,
         "final_db": final_db,
+        "final_error_db": abs(final_db),
+        "wakeup_ns": wakeup_ns,
+        "ready_margin_ns": info["ready_ns"] - wakeup_ns,
     }
-    if wake is None:
-        print(f"envelope: the output ends {final_db:.2f} dB from the reference copy, outside "
-              f"{WINDOW_DB} dB; wakeup_ns is the record's length after release")
-        figures["wakeup_ns"] = span
-    else:
-        figures["wakeup_ns"] = wake * 1e9
-    figures["ready_margin_ns"] = info["ready_ns"] - figures["wakeup_ns"]
-    return figures
 
 
 def main(argv=None):

@@ -95,6 +95,10 @@ def analyse(mode, folder):
     if mode == "chain":
         load = windows(time, column(header, data, "v(load)"), fbb)
         figures = chain_figures(out[-1], load[-1])
+        if "core_i" in header:
+            core = chain_figures(windows(time, column(header, data, "core_i"), fbb)[-1])
+            for name in ("hr3_db", "hr5_db", "hr_db", "image_db"):
+                figures["core_" + name] = core[name]
         if len(out) > 1:
             earlier = chain_figures(out[-2], load[-2])
             figures["window_delta_db"] = max(
@@ -119,10 +123,12 @@ def main(argv=None):
     except WaveError as error:
         print(f"harmonics: error: {error}", file=sys.stderr)
         return 1
+    # Check every figure before printing any, so a failed run prints none
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"harmonics: error: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
 
