@@ -22,14 +22,14 @@ rrun run_src run 50
 * Clock buffer, counter and drivers
 xclkbuf clk_p clk_n en ck vdda_ck 0 clkbuf
 xcounter ck run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson
-xlodrv0 ph4 run lo0 vclk 0 lodrv
-xlodrv1 ph5 run lo1 vclk 0 lodrv
-xlodrv2 ph6 run lo2 vclk 0 lodrv
-xlodrv3 ph7 run lo3 vclk 0 lodrv
-xlodrv4 ph0 run lo4 vclk 0 lodrv
-xlodrv5 ph1 run lo5 vclk 0 lodrv
-xlodrv6 ph2 run lo6 vclk 0 lodrv
-xlodrv7 ph3 run lo7 vclk 0 lodrv
+xlodrv0 ph4 run 0 lo0 vclk 0 lodrv
+xlodrv1 ph5 run 0 lo1 vclk 0 lodrv
+xlodrv2 ph6 run 0 lo2 vclk 0 lodrv
+xlodrv3 ph7 run 0 lo3 vclk 0 lodrv
+xlodrv4 ph0 run vdda lo4 vclk 0 lodrv
+xlodrv5 ph1 run vdda lo5 vclk 0 lodrv
+xlodrv6 ph2 run vdda lo6 vclk 0 lodrv
+xlodrv7 ph3 run vdda lo7 vclk 0 lodrv
 
 * Core as the drivers' load, baseband and sum nodes held at 0.35 V
 xcore lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_ip bb_in bb_qp bb_qn sum_p sum_n 0 core

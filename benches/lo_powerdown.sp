@@ -21,14 +21,14 @@ ren en_src en 50
 * Clock buffer, counter and drivers
 xclkbuf clk_p clk_n en ck vdda 0 clkbuf
 xcounter ck en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson
-xlodrv0 ph4 en lo0 vclk 0 lodrv
-xlodrv1 ph5 en lo1 vclk 0 lodrv
-xlodrv2 ph6 en lo2 vclk 0 lodrv
-xlodrv3 ph7 en lo3 vclk 0 lodrv
-xlodrv4 ph0 en lo4 vclk 0 lodrv
-xlodrv5 ph1 en lo5 vclk 0 lodrv
-xlodrv6 ph2 en lo6 vclk 0 lodrv
-xlodrv7 ph3 en lo7 vclk 0 lodrv
+xlodrv0 ph4 en 0 lo0 vclk 0 lodrv
+xlodrv1 ph5 en 0 lo1 vclk 0 lodrv
+xlodrv2 ph6 en 0 lo2 vclk 0 lodrv
+xlodrv3 ph7 en 0 lo3 vclk 0 lodrv
+xlodrv4 ph0 en vdda lo4 vclk 0 lodrv
+xlodrv5 ph1 en vdda lo5 vclk 0 lodrv
+xlodrv6 ph2 en vdda lo6 vclk 0 lodrv
+xlodrv7 ph3 en vdda lo7 vclk 0 lodrv
 
 * Core as the drivers' load, baseband and sum nodes at 0.35 V
 xcore lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_ip bb_in bb_qp bb_qn sum_p sum_n 0 core

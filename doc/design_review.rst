@@ -230,3 +230,103 @@ netlist shows that its case does not arise.
      - Fixed. The off-core network in the benches is tuned to the bench's
        carrier, as a board would be for each carrier.
      - ``chain`` at 100 MHz (``function_lo_100mhz``).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on the schematic at the locked corners and at
+the crossings of the specification's ranges. The findings, their fixes and
+the runs that cover them are below. The drawn core added one finding of
+its own (L1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With vdda at 1.62 V and vclk at 1.98 V, ``chain`` at ss_cold read
+       HR3 41.1 dB at 250 MHz and 41.4 dB at 100 MHz, against 58.8 dB with
+       both supplies at 1.62 V. The LO driver's pull-up switched at a ph
+       level that moved with vclk - vdda, so complementary phases
+       overlapped by about 40 ps and the overlap conductance on sum_p
+       (7, 10, 7, 10 units per phase edge) mixed the output into 3LO - fbb
+       and 5LO + fbb.
+     - serious
+     - The pull-up gate is coupled from ph through 1.8 pF, restored to
+       vclk by an hvt keeper and preset in reset (``spice/lodrv.spice``).
+     - Rows ``hr_db_vclk_high`` (ss_cold, vclk 1.98 V) and
+       ``hr_db_vdda_low`` (ff_hot, vdda 1.62 V), two samples each.
+       ``core_current`` at the same crossings.
+   * - F2
+     - Harmonics read at rfout are filtered by the match's shunt capacitor
+       (about 43 ohm at 3LO against 200 ohm at LO), so rfout reads the
+       core's own rejection about 11 to 13 dB better, and a layout fault
+       in the core can hide behind it.
+     - moderate
+     - The read-out also prints the rejection of the core's output
+       current, sensed by 0 V sources between the core and the driver.
+     - ``core_hr`` (bench LO phases, row ``core_hr_db`` in the core's own
+       configuration) and ``core_current`` (real LO path) print
+       ``core_hr3_db``, ``core_hr5_db`` and ``core_hr_db``.
+   * - F3
+     - When the output never came within 1 dB, the wake-up read-out
+       printed the record length after release (249.95 ns) as
+       ``wakeup_ns``, so a dead output met the 250 ns row.
+     - serious
+     - No figure and a non-zero exit when the settling time cannot be
+       measured. The record runs 350 ns after release, pd is released
+       just after a seq_clk edge, and rows hold the final amplitude within
+       1 dB and ready after the output has settled.
+     - Rows ``wakeup_ns``, ``wakeup_final_error_db`` and
+       ``wakeup_ready_margin_ns``. pytest cases with the bench's record
+       length (dead output, 6 dB low, already running, garbled record).
+   * - F4
+     - ``counter_recovery`` computed its figure before the duty checks and
+       did not require the start state 0100.
+     - moderate
+     - The figure is computed after the duty checks (50 +/- 1%), requires
+       every measure and the start state, and a second copy starts the
+       counter as in use, with the clock arriving after cnt_run.
+     - Rows ``counter_recovery`` and ``counter_late_clock``
+       (``lo_recover``).
+   * - F5
+     - At power-down entry the enable's complement kicked the driver's
+       header gate 288 mV above vdda at tt and 339 mV at ff_hot, with
+       2.29 V across a gate.
+     - serious
+     - The kick is driven hard only on the wake-up edge, and a stronger
+       release device holds the header gate at vdda on entry.
+     - ``pd_entry`` at every corner, row ``pd_entry_pg_over_mv`` (at most
+       0.1 V above vdda).
+   * - F6
+     - Several figures in the documents came from earlier versions of the
+       driver, the crossings item had left the pending list before the
+       crossings were run, the sequencer trace was called a test, and no
+       test reached the read-out's input guards.
+     - minor
+     - Figures are rerun or relabelled with their runs, the crossings stand
+       in ``signoff/pending`` again, the trace is labelled as a printed
+       trace, and every guard has a garbled case that must fail.
+     - ``tests/test_records.py``, ``tests/test_envelope.py``, the README's
+       results table.
+   * - L1
+     - The first drawn core read 41.9 dB at rfout and 31.9 dB on the
+       core's current in ``core_hr`` at tt, against 58.4 and 47.5 dB on
+       the schematic. Each branch node carried 120 to 143 fF of wire, not
+       in proportion to its unit count, and adjacent branch tracks of
+       quads at different phases coupled by about 43 fF. The branch
+       capacitance samples sum_p at each commutation and aliases the
+       output into 3LO - fbb and 5LO + fbb.
+     - serious
+     - Branch tracks end at their outermost unit, one spine per branch
+       near the axis, tracks ordered by the phase that ties them to sum_p.
+       The extracted core reads 50.5, 51.7 and 49.2 dB at rfout at tt,
+       ss_cold and ff_hot (nominal devices). About 8 dB remain to the
+       schematic, set by branches that span the whole array.
+     - Row ``core_hr_db`` on the extracted core, six samples at every
+       corner. Every chain-class row simulates the extracted core.

@@ -9,14 +9,17 @@
 * roughly 500 : 1 rather than 900 : 1, for 9.8 mA at tt and 17 mA at ff_hot.
 xdiode pg pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 um: one header finger
 xpass pg en ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: under 20 mV at 20 uA
-xrelease pg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: holds pg at vdda when off
+xrelease pg en vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40 um: holds pg within 25 mV of vdda while enb recharges
 
 * Wake-up kick on the header gate
 * The 20 uA from the bias alone would take about 300 ns to pull the header gate down
 * by 1 V, so the falling enable complement couples pg most of the way at once. The
 * diode pulls it back from any overshoot within a few ns.
-xenb_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: drives the kick capacitor in 1 ns
-xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: half the PMOS
+* Only the falling edge of enb is fast. A fast rising edge at power-down entry pushed
+* pg 0.34 V above vdda at ff_hot and put 2.29 V across xpass, so enb now recharges
+* through a small PMOS in 40 to 100 ns while xrelease holds pg at vdda.
+xenb_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: recharges the kick in about 100 ns at ss_cold
+xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: drives the kick capacitor in about 2 ns
 xkick1 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 5 x 1.8 pF: about the header gate capacitance
 xkick2 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xkick1
 xkick3 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xkick1

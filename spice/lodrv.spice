@@ -1,17 +1,42 @@
 * LO gate driver
 
-.subckt lodrv ph en lo vclk vss
+.subckt lodrv ph en rest lo vclk vss
 
 * Output inverter on vclk
-xpu lo ph vclk vclk sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9 ; 40 um: rise of about 40 ps at ss_cold into 20 switch gates and 30 fF of wire
+xpu lo pgate vclk vclk sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9 ; 40 um: rise of about 40 ps at ss_cold into 20 switch gates and 30 fF of wire
 xpd lo ph foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 ; 16 um: fall of about 35 ps at ss_cold with the footer in series
+
+* Pull-up gate shifted to vclk
+* The PMOS gate follows ph through Cs, and the keeper restores its high level to vclk
+* while lo is low. The PMOS then switches at the same ph level whatever vclk - vdda is.
+* Driven straight from ph, its threshold moved with vclk - vdda, which stretched every
+* LO high time by about 40 ps at 0.36 V and let complementary phases overlap. The overlap
+* loads sum_p with a conductance pattern of 7, 10, 7, 10 units per phase edge, and that
+* pattern mixes the output at LO + fbb into 3LO - fbb and 5LO + fbb.
+xcs1 ph pgate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF: about 15 times the pull-up's gate and Miller load, so under 7% of the ph swing is lost
+xkeep pgate lo vclk vclk sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: restores the gate within a few cycles after reset and loses under 20 mV to ph when ph falls. hvt, because in power-down it holds vclk across a preset gate
+
+* Gate preset in reset
+* Cs must hold vclk - vdda when ph is high. A driver whose ph rests low in reset (rest
+* high) would otherwise start with vclk across Cs, so its first ph edge would lift the
+* gate about vdda above vclk, and the keeper took over 20 ns to bring it back. Its gate
+* is held at vss in reset, so the first edge lifts it to about vdda. A driver whose ph
+* rests high has its gate held at vclk, which is already its running level. Every
+* driver carries both presets, so the loads stay equal.
+xenb_p enb en vclk vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: hvt, so en at vdda leaves it off with vclk 0.36 V above
+xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, static
+xpre_a pgate enb pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: discharges Cs within the reset time
+xpre_b pre rest vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: selects the drivers whose ph rests low
+xpre_c pgate rest preup vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: hvt, off with rest at vdda and vclk 0.36 V above
+xpre_d preup en vclk vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: hvt, off while running
 
 * Footer, off in power-down
 * Its gate sits at vdda while running, so it adds no vclk-dependent delay. With it off
 * no path from vclk remains, even with vclk above vdda.
 xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 ; 24 um: 1.5 times xpd, so the stack costs little speed, and under 0.1 nA off at ff, 85 C
 
-* Wire load estimate
+* Wire load estimates
 cw_foot foot vss 3f
+cw_pgate pgate vss 5f
 
 .ends lodrv

@@ -10,15 +10,16 @@ xclkbuf clk_p clk_n bias_en ck vdda vss clkbuf
 xcounter ck cnt_run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda vss johnson
 
 * LO drivers
-* Each driver inverts, so lo_k is taken from the opposite phase ph_(k+4).
-xlodrv0 ph4 cnt_run lo0 vclk vss lodrv
-xlodrv1 ph5 cnt_run lo1 vclk vss lodrv
-xlodrv2 ph6 cnt_run lo2 vclk vss lodrv
-xlodrv3 ph7 cnt_run lo3 vclk vss lodrv
-xlodrv4 ph0 cnt_run lo4 vclk vss lodrv
-xlodrv5 ph1 cnt_run lo5 vclk vss lodrv
-xlodrv6 ph2 cnt_run lo6 vclk vss lodrv
-xlodrv7 ph3 cnt_run lo7 vclk vss lodrv
+* Each driver inverts, so lo_k is taken from the opposite phase ph_(k+4). The drivers
+* of lo4 to lo7 take ph0 to ph3, which rest low in reset, so their gate preset is on.
+xlodrv0 ph4 cnt_run vss lo0 vclk vss lodrv
+xlodrv1 ph5 cnt_run vss lo1 vclk vss lodrv
+xlodrv2 ph6 cnt_run vss lo2 vclk vss lodrv
+xlodrv3 ph7 cnt_run vss lo3 vclk vss lodrv
+xlodrv4 ph0 cnt_run vdda lo4 vclk vss lodrv
+xlodrv5 ph1 cnt_run vdda lo5 vclk vss lodrv
+xlodrv6 ph2 cnt_run vdda lo6 vclk vss lodrv
+xlodrv7 ph3 cnt_run vdda lo7 vclk vss lodrv
 
 * Baseband buffers, each a follower
 xbuf_ip bbi_p bb_ip bb_ip buf_en ib_bip vdda vss bbbuf

@@ -42,6 +42,10 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Driver gain read 1 dB low.** The 16-period window of `driver_gain` ran past the end of the transient. The stop time is now computed in `.control` from the settling time plus 16 periods.
 
+**Header gate pushed above vdda at power-down entry.** When drv_en fell, the 4 um PMOS raised enb in a few ns and the 9 pF kick capacitor pushed pg up while xrelease (1 um) could only hold it through about 2 kohm. `pd_entry` read pg 339 mV above vdda and 2.29 V across xpass gate to drain at ff_hot (288 mV and 2.06 V at tt), and pg took over 80 ns to come back. The kick is now driven fast only on the falling edge of enb, at wake-up. enb rises through a 2 um PMOS, which recharges the kick in 40 to 100 ns, and xrelease is 40 um wide, so it holds pg within 24 mV of vdda meanwhile (`pd_entry` at tt, ss_cold and ff_hot). The header supply still returns within 5% 4.3 to 7.3 ns after drv_en. The largest gate voltage in the driver (`vg_max_v`) still reads 1.99 V at ff_hot, across the setb inverter from gate to drain, because setb is coupled about 10 mV below ground as the enable falls. That is ordinary switching coupling, so no row holds `vg_max_v` to 1.98 V, and `pd_entry_pg_over_mv` holds pg instead.
+
+**Still open: pout below -6 dBm at ff_rc_high on the extracted core.** With the drawn core in place of its schematic, `driver_gain` reads 1.2 to 1.3 dB less (-5.22 against -3.89 dBm at ss_cold, -6.43 against -5.20 dBm at ff_rc_high), and `chain` with nominal devices at ff_rc_high (ff, 1.98 V, 85 C, res and cap high, a crossing in `benches/crossings.toml`) reads -6.78 dBm against the specification's -6 dBm. The inverter's input capacitance through Cc against the core's source resistance already limits the gain, and the extracted sum_p carries about 264 fF of coupling and twice the schematic's junction (203 um^2 and 1507 um, of which one gate dummy carries 107 um^2 and 795 um). The driver has not been changed for it yet. The junction total should be checked for double counting in the extraction first.
+
 ## Clock buffer and counter
 
 **Counter divided by nine at tt.** The flop outputs carried the LO drivers' gates (about 110 fF), and the first D path had a NAND, an inverter, an OAI gate and an inverter in series. Phase buffers moved into the counter so the flop outputs stay light, the reset merged into the flop's first stage, and the D3 correction moved onto the third flop's reset.
@@ -56,6 +60,20 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **LO duty cycle of 51.5 to 51.9%.** A storage node rises through two dynamic stages but falls through one. The first two phase-buffer stages are skewed, and the duty cycle is within 50 +/- 0.7% at every corner.
 
+**Counter recovery row checked less than it stated.** `lo_recover` computed `recovered` before its duty-cycle loop, so the duty never entered the figure, and nothing checked that the counter had started in 0100, so an initial condition that did not take would also have passed. `recovered` is now computed after the duty checks. It requires the start state 0100, every measure found, a legal sequence for at least the last eight cycles and every LO phase within 50 +/- 1% duty. A second copy in the same deck covers the start as it happens in use. Its clock buffer is enabled with no clock and no initial condition, cnt_run rises at 1 ns and the clock starts at 4 ns. That copy prints `late_clock_recovered`, held by the project row `counter_late_clock`. Two patched copies of the deck, run outside the project at tt, read `recovered = 0` as they must. In the first, the third flop's correction was removed, and the counter cycled 4, 10, 13, 6, 11, 5, 2, 9 for all 16 cycles. The second was started in the legal state 1000.
+
+| Corner | recovered | recover_cycles | Duty, illegal start (%) | late_clock_recovered | Duty, late clock (%) |
+|---|---|---|---|---|---|
+| tt | 1 | 1 | 50.15 to 50.27 | 1 | 50.15 to 50.27 |
+| ss_cold | 1 | 1 | 50.22 to 50.39 | 1 | 50.22 to 50.39 |
+| ff_hot | 1 | 1 | 49.63 to 49.64 | 1 | 49.63 to 49.64 |
+
+These figures come from `lo_recover` on the schematic, with the LO driver's pull-up gate driven straight from ph. In the late-clock copy the counter held 0000 until the clock started and then ran the legal sequence from its first edge.
+
+**Rejection lost with vclk above vdda.** With vdda at 1.62 V and vclk at 1.98 V, `chain` at ss_cold read HR3 41.1 dB and HR5 50.8 dB at 250 MHz (41.4 dB HR3 at 100 MHz), against 58.8 dB with both supplies at 1.62 V. The LO driver's pull-up gate was driven straight from ph at vdda levels, so its switching point moved with vclk - vdda and every LO high time grew by about 40 ps. Complementary phases then overlapped at the switch threshold. While two phases overlap, both branches of that quad are connected to sum_p, and the extra conductance seen by sum_p follows a pattern of 7, 10, 7, 10 units over the eight phase edges (even phases drive one 7-unit quad, odd phases two 5-unit quads). That pattern has a 4LO component, which mixes the output at LO + fbb on sum_p into 3LO - fbb and 5LO + fbb, so HR3 and HR5 fall together and the loss does not scale with LO frequency. `core_current` (the real LO path, stiff baseband, the core's current sensed into the driver, schematic core) separates the cause: at ss_cold with vclk 1.98 V it read 41.0 dB at rfout and 29.2 dB on the core's current, while `core_hr` with bench LO phases at 1.98 V read 57.1 dB. The pull-up gate is now coupled from ph through 1.8 pF and restored to vclk by a keeper while lo is low, so the PMOS switches at the same ph level whatever the two supplies are. `core_current` then reads 60.7 dB at rfout and 47.7 dB on the core's current at ss_cold with vclk 1.98 V, and 62.5 and 49.1 dB with both supplies at 1.62 V. `chain` at ss_cold with vclk 1.98 V reads 54.7 dB (schematic core) and 53.6 dB (extracted core), both with the first cut of the coupled driver below, and at ff_hot with vdda 1.62 V 69.2 dB (schematic core). The worst `ripple` sideband improved from -50.4 to -55.5 dBc at ss_cold, because the pull-up's drive no longer follows vclk.
+
+**Coupled pull-up gates slow to settle after reset.** In the first cut of the coupled driver, a driver whose ph rests low in reset started with vclk across its coupling capacitor, so the first ph edge lifted its gate to 3.3 V, about vdda above vclk, and a 1 um keeper took over 20 ns to bring it back. `lo_recover` read phases stuck for five cycles and duty of 37.6 to 42.0% at ss_cold. The gate is now preset in reset, to vss where ph rests low and to vclk where ph rests high, and the keeper is 4 um. A regular-threshold keeper leaked 0.59 uA from vclk in power-down at ff, 85 C into the preset gates (`powerdown` at ff_hot with vdda 1.62 V), so it is hvt, which brought vclk back to 1.3 nA.
+
 **Still open: falling-edge offset between complementary phases.** lo0 to lo3 fall about 3.5 ps early and lo4 to lo7 about 3.5 ps late (5.3 ps peak to peak at tt, 7.4 ps at ss_cold, under 0.3 ps at ff_hot). The QB core's storage node rises about 5 ps slower than the Q core's, and the cause is not yet found. Rising edges match within 1.2 ps.
 
 ## Wake-up
@@ -63,6 +81,17 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 **Output dead for 150 ns after the driver woke.** In `wakeup` at tt the carrier appeared 13 ns after drv_en, collapsed to under 1 mV for about 120 ns and only came within 1 dB 270 ns after pd fell (the specification's limit is 250 ns). In power-down the buffer outputs float up toward vdda, so when the buffers wake, sum_p falls by more than 1 V and Cc drives the inverter input far below its trip point. The inverter then sits railed and Cc recharges through Rf alone. The driver now shorts its input to its output through two series switches for about 30 ns after its enable rises, timed by an RC from the enable, so the inverter holds its trip point while Cc charges. On the first cut of the driver, `wakeup` then read 100 ns at tt and 120 ns at ss_cold. A diode-connected hvt PMOS from rfout to the inverter input, which conducts only while the inverter is railed, was also tried on the final driver. It read 140, 170 and 130 ns at tt, ss_cold and ff_hot, which left ready only 6.6 ns after the output settled at ss_cold, so the switches were kept instead.
 
 **Wake-up run too slow for CI.** The ff_hot wake-up run, which holds two copies of the macro, did not finish within signoff's 30 minute time-out while other runs shared the cores. The record was shortened from 350 to 250 ns after release, which still covers ready, and the configuration triples the time-outs.
+
+**Wake-up read-out could not fail.** When the carrier never came within 1 dB of the reference copy, `scripts/envelope.py` printed the record's length after release as wakeup_ns (249.95 ns against the specification's 250 ns), so a dead output met the row. The read-out now prints no figure and exits non-zero whenever the settling time cannot be measured. The record runs 350 ns after release, and pd is released 1 ns after a seq_clk rising edge. That is the worst phase, because the synchroniser then waits almost a whole cycle, and it delays ready by about 10 ns. Two project rows hold the final amplitude within 1 dB of the reference copy (`wakeup_final_error_db`) and ready after the output has settled (`wakeup_ready_margin_ns`). The envelope is now read in one-period windows slid in steps of 1/16 period, with the 1 dB crossing interpolated between them. The earlier windows were fixed to the record's start and could report the crossing early, so the new read-out gives 103.84 ns on the earlier tt record where the old one gave 99.95 ns.
+
+| Corner | Deck and read-out | wakeup_ns | ready_ns | ready_margin_ns | final_db |
+|---|---|---|---|---|---|
+| tt | release at 30 ns, 250 ns record, fixed windows | 99.95 | 176.39 | 76.44 | 0.0004 |
+| tt | release 1 ns after a seq_clk edge, 350 ns record, sliding windows | 110.83 | 186.76 | 75.93 | -0.0025 |
+| ss_cold | release 1 ns after a seq_clk edge, 350 ns record, sliding windows | 141.91 | 186.93 | 45.02 | 0.0294 |
+| ff_hot | release 1 ns after a seq_clk edge, 350 ns record, sliding windows | 105.23 | 186.70 | 81.47 | -0.0165 |
+
+These figures come from `wakeup` on the schematic. The earlier deck was not run at ss_cold or ff_hot. With the longer record one run takes 861 s of CPU time at tt, 1329 s at ss_cold and 1125 s at ff_hot.
 
 ## Output power at ss_cold
 
@@ -84,3 +113,41 @@ Attempt 1 moved the limit to the header (156 mV across it at ss_cold) and raised
 **Planted fault did not apply.** The first whole sign-off run reported the `no_startup` fault as an error, because its patch carried comment lines of `spice/bias.spice` that had since changed, and its hunk failed. The patch was regenerated with `diff -u` against the committed file, and the fault run now fails `bias_start_ns` at all three corners (start_ns reads 300 ns, the record's length).
 
 **Wake-up row could not run.** In the same run `wakeup_ns` stopped with "no file spice/sequencer.spice". A row that sweeps vdd makes signoff read each instantiated cell's schematic for its supply ports, and the sequencer had only its synthesised netlist. The configuration now names that netlist as the sequencer's schematic too.
+
+## Core layout
+
+These figures come from the extracted layout (`signoff extract signoff/core.toml core`, capacitance only), not from a bench.
+
+**Latch-up rule in Magic's full deck.** With only the outer tap ring, 246 places in the switch rows lay more than 15 um from a p-tap (LU.2), while KLayout's deck was clean. A p-tap strip now runs along the outer side of each switch row.
+
+**LO shields drawn on one track.** The shield tracks were placed by looking up the net name, which always found the first vss entry, so all nine shields landed on one track between sum_p and lo0. The extraction showed 9.2 fF between neighbouring phases and 17 fF more on lo0 than on the other phases. The shields are now placed by their index in the bus.
+
+**Phase load set by column neighbours.** With the switch kinds spread by kind alone, a long gate stub of one phase ran beside the stubs of other phases in the same column, and lo0 carried 89.7 fF against 82 fF on lo1 to lo6. Each column pair now holds one phase in both rows, and the eight phases load their tracks with 100.0 to 100.9 fF.
+
+**Unequal branch-node load at the bus edges.** The outermost tracks of each branch bus had one neighbour, so im45_p carried 102 fF against 122 fF on im45_n. A vss track now closes each side of both branch buses, which brought every p and n pair of that layout within 3%.
+
+**Branch-node wire costs harmonic rejection.** Each branch node is switched between sum_p and sum_n at its quad's LO edges, so the charge on its wire is dumped into the sum nodes at the sampling instants of that quad, with a weight set by the wire and not by the 5 : 7 : 5 resistor ratio. With full-width branch tracks at 0.9 um pitch and spines at both array ends, every branch node carried 120 to 143 fF and neighbouring tracks coupled by 42 to 46 fF. core_hr at tt with nominal devices then read hr_db 41.9 dB at rfout (core_hr3_db 31.9 dB, core_hr5_db 32.4 dB) on the extracted core, against 58.4 dB (47.5 dB, 52.2 dB) on the schematic. Edited copies of that extracted netlist, run through the same deck at tt, located the loss:
+
+| Branch-node wire capacitance in the copy | hr_db | core_hr3_db | core_hr5_db |
+|---|---|---|---|
+| as extracted | 41.9 dB | 31.9 dB | 32.4 dB |
+| couplings between branch nodes moved to vss | 45.1 dB | 34.7 dB | 35.3 dB |
+| as above, padded in proportion to unit count | 48.0 dB | 37.4 dB | 38.4 dB |
+| as above without padding, halved | 49.1 dB | 39.0 dB | 40.1 dB |
+| removed | 58.1 dB | 47.9 dB | 52.3 dB |
+
+The LO-to-sum couplings (11.5 to 13.4 fF per phase) were left in every copy and cost nothing measurable. The total wire on the branch nodes sets most of the figure, and the charge that crosses a coupling at an LO edge sets the rest. Three changes address both:
+
+- Each branch joins its two tracks with a single metal4 spine in a switch column gap near the axis, and each track ends at its outermost unit.
+- The tracks are 0.34 um wide at a 1.8 um pitch.
+- The tracks are stacked in the order of the LO phase that ties each branch to sum_p (im45_p, qp135_n, i0_p, ip45_p, qp45_p, q90_p, qp135_p, im45_n, i0_n, ip45_n, qp45_n, q90_n). Neighbours are then tied to the same sum node at the same phase or one phase apart, and the p and n tracks of a quad, which swap sum nodes at every edge, are no longer adjacent.
+
+vss shields between the branch tracks were tried as well and gave 47.1 dB at tt, because the added capacitance to vss undid the lost coupling. The extracted branch nodes now carry 73 to 101 fF, and an n branch carries up to 7% more than its p branch because its track lies further from the resistor row. The largest coupling between two branch nodes is 18.3 fF (i0_n to im45_n, one phase apart). core_hr on the extracted core with nominal devices reads:
+
+| Corner | hr_db | core_hr3_db | core_hr5_db |
+|---|---|---|---|
+| tt | 50.5 dB | 40.6 dB | 40.8 dB |
+| ss_cold | 51.7 dB | 40.2 dB | 40.3 dB |
+| ff_hot | 49.2 dB | 40.0 dB | 40.3 dB |
+
+This is still 8 dB below the schematic at tt. The remaining branch wire is set by the floorplan, with every branch spread over the full array width in both switch rows, so closing the gap needs each branch's resistors and switches on one side of the LO bus.
