@@ -63,15 +63,15 @@ test: setup rtl build/rtl/sequence_run
 	$(PYTHON) -m pytest -v tests
 
 # Main bench: the whole chain at one corner
-chain: setup rtl
+chain: setup rtl layout
 	signoff sim $(CONFIG) chain --corner $(CORNER) --samples 0
 
 # Any bench at one corner: make bench BENCH=ripple CORNER=ss_cold
-bench: setup rtl
+bench: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Datasheet plots from the chain and wake-up benches at typical
-plots: setup rtl
+plots: setup rtl layout
 	signoff sim $(CONFIG) chain --corner tt --samples 0 --out build/plots/chain
 	signoff sim $(CONFIG) wakeup --corner tt --out build/plots/wakeup
 	$(PYTHON) scripts/plots.py spectrum build/plots/chain/spec/chain/tt doc/plots/spectrum_tt.png \
@@ -80,7 +80,7 @@ plots: setup rtl
 		--title "wakeup bench, tt, 100 MHz LO, schematic, under the sequencer"
 
 # Whole sign-off run
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
 
 clean:

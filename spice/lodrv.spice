@@ -14,7 +14,7 @@ xpd lo ph foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 * loads sum_p with a conductance pattern of 7, 10, 7, 10 units per phase edge, and that
 * pattern mixes the output at LO + fbb into 3LO - fbb and 5LO + fbb.
 xcs1 ph pgate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF: about 15 times the pull-up's gate and Miller load, so under 7% of the ph swing is lost
-xkeep pgate lo vclk vclk sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: restores the gate within a few cycles after reset and loses under 20 mV to ph when ph falls. hvt, because in power-down it holds vclk across a preset gate
+xkeep pgate lo vclk vclk sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23 ; 10 um: restores a wrong Cs charge within a few cycles at ss_cold and loses a few tens of mV to ph when ph falls. hvt, because in power-down it holds vclk across a preset gate
 
 * Gate preset in reset
 * Cs must hold vclk - vdda when ph is high. A driver whose ph rests low in reset (rest

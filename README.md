@@ -20,9 +20,9 @@ pd, seq_clk -> sequencer -> bias_en, cnt_run, buf_en, drv_en, ready;    bias -> 
 | Clock buffer | `spice/clkbuf.spice` | AC-coupled self-biased inverters, squared to one clock at vdda levels |
 | TSPC flop | `spice/tspc_dff.spice` | two matched TSPC cores, one fed with D and one with its complement, so Q and QB leave through equal paths |
 | Johnson counter | `spice/johnson.spice` | four flops with D3 = Q2 (Q1 + Q3), which returns any illegal state to the legal loop, and matched phase buffers |
-| LO driver | `spice/lodrv.spice` | one inverter on vclk with a footer that is off in power-down |
+| LO driver | `spice/lodrv.spice` | one inverter on vclk whose pull-up gate is coupled from ph and restored to vclk, so it switches at the same ph level whatever the two supplies are, and a footer that is off in power-down |
 | Baseband buffer | `spice/bbbuf.spice` | lvt PMOS input, folded cascode, floating class-AB output, unity-gain follower |
-| Core | `spice/core.spice` | 136 lvt switch units, 24 gate dummies and 68 res_high_po units of about 6.3 kohm |
+| Core | `spice/core.spice`, `layout/core.tcl` | 136 lvt switch units, 24 gate dummies and 68 res_high_po units of about 6.3 kohm, drawn in common-centroid form from the kit's generators |
 | Output driver | `spice/driver.spice` | Cc into an lvt inverter with Rf, supply current from an hvt header mirrored from the bias, decoupled supply, Cd = Cc on sum_n |
 | Bias | `spice/bias.spice` | beta multiplier with an always-armed start-up, one 20 uA sink per client |
 | Sequencer | `rtl/sequencer.sv` | bias at once, then a two-flop synchroniser and a thermometer of enables, synthesised to sky130_fd_sc_hd |
@@ -31,7 +31,11 @@ pd, seq_clk -> sequencer -> bias_en, cnt_run, buf_en, drv_en, ready;    bias -> 
 
 ## Status
 
-The whole chain is first-cut transistors and works at every corner on the schematic. The core is not drawn yet, so no figure below comes from an extracted layout. The model, the sequencer's self-checking bench, Verilator and the OpenROAD flow are not built yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints. The crossing runs of the specification's ranges, which each block's shortest bench must pass before the corners count as closed, have been made only for power-down with split supplies (vdda 1.62 and 1.80 V against vclk 1.98 V at ff, 85 C, in `powerdown` and `lo_powerdown`) and for `buffer_loop` at ff_hot with 1.62 V and at ss_cold with 1.98 V. The other crossings have not been run yet.
+The whole chain is transistors and the core is drawn. Every chain-class bench simulates the extracted core (capacitance only), and the core has its own sign-off configuration (`signoff/core.toml`) with DRC, LVS and the row `core_hr_db` on the extracted netlist. The model, the sequencer's self-checking bench, Verilator and the OpenROAD flow are not built yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
+
+Each block's shortest bench has been run once at the crossings of the specification's ranges (`doc/crossings.md`), but the LO path and the core changed after those runs, so the crossings stay on the pending list. Two crossing misses are known. Output power at ff devices with res and cap high (1.98 V, 85 C) read -6.43 dBm in `driver_gain` and -6.78 dBm in `chain` on the first drawn core, against -6 dBm. The switch share of a branch read 6.2 to 6.6% against the 6% budget at ff_low_hot, ss_rc_low and ff_vclk_low (`core_check`), which no row reads.
+
+The drawn core still costs rejection. `core_hr` at tt reads 50.5 dB at rfout and 40.6 dB on the core's own current, against 58.4 and 47.5 dB for the schematic (nominal devices). The charge on the branch wires, which are switched between sum_p and sum_n, sets the difference (`doc/failures.md`, Core layout).
 
 ## Results
 
@@ -66,7 +70,7 @@ Noise is not reported yet. ngspice has no periodic noise analysis, so the noise 
 
 ## Quick start
 
-You need ngspice, Yosys, Icarus Verilog, Python 3 and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). You also need `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, Python 3 and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). You also need `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the chain bench at typical, which prints HR3, HR5, the image, pout and the power:
 
@@ -74,13 +78,13 @@ Run the chain bench at typical, which prints HR3, HR5, the image, pout and the p
 make chain
 ```
 
-Pass the tests (the sequencer trace in Icarus and the read-out's pytest cases):
+Pass the tests (the read-out's and record reader's pytest cases, after a printed sequencer trace in Icarus that checks nothing):
 
 ```
 make test
 ```
 
-Both commands install the Python packages they need. `make bench BENCH=ripple CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs the whole sign-off, which took 25 minutes of wall time on 8 cores in CI. CI (`.ci/run`) installs what it uses, builds everything from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Both commands install the Python packages they need and build the core's layout (`make layout`, into `build/layout/core.gds`). `make bench BENCH=ripple CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs the whole sign-off of the macro. CI (`.ci/run`) installs what it uses, builds everything from source, runs `make test` and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Benches
 
@@ -88,19 +92,22 @@ Each bench is a plain ngspice deck in `benches/` and prints its figures as `name
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `chain` | I/Q tone at LO/16, 250 MHz LO | `hr3_db`, `hr5_db`, `hr_db`, `image_db`, `pout_dbm`, `power_mw`, `rfout_dc_mv`, `window_delta_db` |
+| `chain` | I/Q tone at LO/16, 250 MHz LO | `hr3_db`, `hr5_db`, `hr_db`, `image_db`, `pout_dbm`, `power_mw`, `rfout_dc_mv`, and `window_delta_db` when run with two windows (printed, judged by no row) |
 | `ripple` | DC baseband, 50 mV at 15.625 MHz through 1 ohm on vclk | `sideband_lower_dbc`, `sideband_upper_dbc`, `sideband_dbc` |
-| `wakeup` | pd released under the sequencer, 100 MHz LO, against a copy enabled from time zero | `wakeup_ns`, `ready_ns`, `ready_margin_ns`, `final_db` |
+| `wakeup` | pd released just after a seq_clk edge under the sequencer, 100 MHz LO, against a copy enabled from time zero, 350 ns after release | `wakeup_ns`, `ready_ns`, `ready_margin_ns`, `final_db`, `final_error_db` |
 | `powerdown` | pd high, clocks stopped | `ivdda_ua`, `ivclk_ua`, `ipd_ua` |
 | `buffer_loop` | follower loop broken at its inverting input, real core load | `pm_deg`, `ugf_mhz`, `dc_gain_db` |
 | `driver_loop` | driver loop broken inside Rf, with Cc, DC block, match and 50 ohm | `pm_deg`, `ugf_mhz`, `loop_gain_db_250mhz` |
 | `startup` | bias enabled from all nodes at zero, against a copy steered into its running state | `start_ns`, `ramp_ns`, `ib_ua` |
 | `lo_phases` | clock buffer, counter and LO drivers into the real core | duty cycle, edge times and skew of every phase |
-| `lo_recover` | counter started in the illegal state 0100 | `recover_cycles`, `recovered` |
+| `lo_recover` | counter started in the illegal state 0100, and a copy whose clock starts after cnt_run | `recover_cycles`, `recovered`, `late_clock_recovered` |
 | `lo_powerdown` | LO path in power-down, clocks stopped | `ivdda_ua`, `ivclk_ua` |
 | `buffer_sweep` | follower swept from 0.20 to 0.50 V, and a full-scale tone | `tail_vds_min_mv`, `hd3_db` |
 | `driver_gain` | driver fed from the core at a static LO state, off-core network | `gain_db`, `pout_dbm`, `idrv_ma` |
 | `core_check` | core with static LO and stiff baseband | `switch_share_pct`, `r_unit_ohm`, `ratio_error_pct` |
+| `core_hr` | core alone, eight bench LO phases through 60 ohm, stiff baseband, real driver and off-core network (the core's own configuration) | `hr_db` at rfout, `core_hr3_db`, `core_hr5_db`, `core_hr_db` on the core's current |
+| `core_current` | as `core_hr`, but with the real clock buffer, counter and LO drivers | the same figures |
+| `pd_entry` | enables dropped from running into power-down and raised again, 100 MHz LO | `pg_over_mv`, `vg_max_v`, `vdi_wake_ns` |
 
 The off-core network of every bench (`benches/offcore.inc`) is a 100 pF DC block, a shunt capacitor and a series inductor with a Q of 10 that transform 50 ohm to about 200 ohm at the carrier. Harmonics are read at rfout, ahead of the match, by a coherent FFT over exactly 16 LO periods (`scripts/harmonics.py`), in bins 17 (LO + fbb), 47 (3LO - fbb), 81 (5LO + fbb) and 15 (the image).
 
@@ -139,4 +146,6 @@ After pd falls, bias_en rises at once, cnt_run follows the synchroniser by two s
 
 - `doc/design_review.rst` holds the review of the plan and of the first cut, each finding with its fix and the run that covers it.
 - `doc/failures.md` holds the design failures met so far, with their causes and fixes.
+- `doc/crossings.md` holds the runs of each block's shortest bench at the crossings of the specification's ranges (`benches/crossings.toml`, which CI does not run).
+- `doc/plots/core_layout.png` shows the drawn core, written from the GDS by `scripts/layout_png.py` (`make layout-plot`).
 - `doc/plots/` holds the datasheet plots, written by `scripts/plots.py` from bench records (`make plots`). Do not edit them by hand.

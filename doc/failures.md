@@ -72,7 +72,7 @@ These figures come from `lo_recover` on the schematic, with the LO driver's pull
 
 **Rejection lost with vclk above vdda.** With vdda at 1.62 V and vclk at 1.98 V, `chain` at ss_cold read HR3 41.1 dB and HR5 50.8 dB at 250 MHz (41.4 dB HR3 at 100 MHz), against 58.8 dB with both supplies at 1.62 V. The LO driver's pull-up gate was driven straight from ph at vdda levels, so its switching point moved with vclk - vdda and every LO high time grew by about 40 ps. Complementary phases then overlapped at the switch threshold. While two phases overlap, both branches of that quad are connected to sum_p, and the extra conductance seen by sum_p follows a pattern of 7, 10, 7, 10 units over the eight phase edges (even phases drive one 7-unit quad, odd phases two 5-unit quads). That pattern has a 4LO component, which mixes the output at LO + fbb on sum_p into 3LO - fbb and 5LO + fbb, so HR3 and HR5 fall together and the loss does not scale with LO frequency. `core_current` (the real LO path, stiff baseband, the core's current sensed into the driver, schematic core) separates the cause: at ss_cold with vclk 1.98 V it read 41.0 dB at rfout and 29.2 dB on the core's current, while `core_hr` with bench LO phases at 1.98 V read 57.1 dB. The pull-up gate is now coupled from ph through 1.8 pF and restored to vclk by a keeper while lo is low, so the PMOS switches at the same ph level whatever the two supplies are. `core_current` then reads 60.7 dB at rfout and 47.7 dB on the core's current at ss_cold with vclk 1.98 V, and 62.5 and 49.1 dB with both supplies at 1.62 V. `chain` at ss_cold with vclk 1.98 V reads 54.7 dB (schematic core) and 53.6 dB (extracted core), both with the first cut of the coupled driver below, and at ff_hot with vdda 1.62 V 69.2 dB (schematic core). The worst `ripple` sideband improved from -50.4 to -55.5 dBc at ss_cold, because the pull-up's drive no longer follows vclk.
 
-**Coupled pull-up gates slow to settle after reset.** In the first cut of the coupled driver, a driver whose ph rests low in reset started with vclk across its coupling capacitor, so the first ph edge lifted its gate to 3.3 V, about vdda above vclk, and a 1 um keeper took over 20 ns to bring it back. `lo_recover` read phases stuck for five cycles and duty of 37.6 to 42.0% at ss_cold. The gate is now preset in reset, to vss where ph rests low and to vclk where ph rests high, and the keeper is 4 um. A regular-threshold keeper leaked 0.59 uA from vclk in power-down at ff, 85 C into the preset gates (`powerdown` at ff_hot with vdda 1.62 V), so it is hvt, which brought vclk back to 1.3 nA.
+**Coupled pull-up gates slow to settle after reset.** In the first cut of the coupled driver, a driver whose ph rests low in reset started with vclk across its coupling capacitor, so the first ph edge lifted its gate to 3.3 V, about vdda above vclk, and a 1 um keeper took over 20 ns to bring it back. `lo_recover` read phases stuck for five cycles and duty of 37.6 to 42.0% at ss_cold. The gate is now preset in reset, to vss where ph rests low and to vclk where ph rests high, and the keeper is wider. A regular-threshold keeper leaked 0.59 uA from vclk in power-down at ff, 85 C into the preset gates (`powerdown` at ff_hot with vdda 1.62 V), so it is hvt. With both presets vclk draws 0.11 uA there and the macro 0.24 uA. A counter started in the illegal state 0100 (`lo_recover`) begins with the wrong charge on some coupling capacitors, which the keeper must remove. With a 4 um hvt keeper lo1 still read 48.5% duty at the end of the run at ss_cold with vclk 1.98 V, and with 10 um it reads 49.0% there (the row's bound is 49%, so that crossing still misses) and 49.4 to 49.8% at ss_cold.
 
 **Still open: falling-edge offset between complementary phases.** lo0 to lo3 fall about 3.5 ps early and lo4 to lo7 about 3.5 ps late (5.3 ps peak to peak at tt, 7.4 ps at ss_cold, under 0.3 ps at ff_hot). The QB core's storage node rises about 5 ps slower than the Q core's, and the cause is not yet found. Rising edges match within 1.2 ps.
 
