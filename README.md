@@ -39,24 +39,23 @@ The drawn core still costs rejection. `core_hr` at tt reads 50.5 dB at rfout and
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, and was printed by the named bench under `signoff`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), with both supplies at the corner's voltage. "Samples" are the six fixed-seed mismatch samples of the row. Limits are the specification's.
+The figures below were printed by the named bench in the sign-off run of `.ci/run` on a clean clone of commit 4d89b1f, unless the table says otherwise. The core is the extracted layout (capacitance only) in every chain-class bench, and the other blocks are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), with both supplies at the corner's voltage unless a row says otherwise. "Samples" are the fixed-seed mismatch samples of the row. Limits are the specification's, except the project's own rows. The commit after 4d89b1f widened the LO driver's keeper from 4 to 10 um, which the rows below were not rerun for.
 
-| Figure | Bench | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | 51.11 | 53.7 | 60.65 | at least 32 dB |
-| Worse of HR3 and HR5, 250 MHz LO, nominal devices | `chain` | 56.23 | n/a | n/a | at least 32 dB |
-| Worse of HR3 and HR5, 100 MHz LO, nominal devices | `chain` | 55.65 | 55.59 | 61.13 | at least 32 dB |
-| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | -3.727 | -4.346 | -4.053 | at least -6 dBm |
-| Active power, 250 MHz LO | `chain` | 28.7 | n/a | n/a | at most 30 mW |
-| Worse ripple sideband, 50 mV on vclk | `ripple` | -53.57 | -50.37 | -65.61 | at most -40 dBc |
-| Wake-up to within 1 dB, 100 MHz LO | `wakeup` | 99.95 | 129.9 | 89.95 | at most 250 ns |
-| Power-down current, both supplies | `powerdown` | n/a | n/a | 0.1427 | at most 2 uA |
-| Buffer phase margin | `buffer_loop` | 66.26 | 67.07 | 67.89 | at least 45 deg (stretch 60) |
-| Driver phase margin | `driver_loop` | 67.47 | 62.54 | 73.37 | at least 45 deg |
-| Bias start-up | `startup` | 15.07 | 15.57 | 14.62 | at most 80 ns |
-| Counter recovery from 0100 (1 = recovered) | `lo_recover` | 1 | 1 | 1 | project row, at least 1 |
+| Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | extracted core | 50.31 | 52.63 | 51.67 | at least 32 dB |
+| Worse of HR3 and HR5, 250 MHz LO, nominal devices | `chain` | extracted core | 51.81 | n/a | n/a | at least 32 dB |
+| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | extracted core | -4.445 | -5.104 | -4.708 | at least -6 dBm |
+| Worse of HR3 and HR5, core alone, worst of 6 samples | `core_hr` | extracted core | 50.47 | 51.77 | 49.10 | at least 32 dB |
+| Worse ripple sideband, 50 mV on vclk | `ripple` | extracted core | -61.65 | -54.47 | | at most -40 dBc |
+| Power-down current, both supplies | `powerdown` | extracted core | n/a | n/a | 0.1442 | at most 2 uA |
+| Buffer phase margin | `buffer_loop` | extracted core | 66.23 | 67.00 | 67.86 | at least 45 deg (stretch 60) |
+| Driver phase margin | `driver_loop` | extracted core | 67.46 | 62.53 | 73.30 | at least 45 deg |
+| Bias start-up | `startup` | schematic | 15.07 | 15.57 | 14.62 | at most 80 ns |
 
-"n/a" marks a corner where the specification states no row for that figure. The figures come from the sign-off run of `.ci/run` on a clean clone. At tt with nominal devices, `chain` reads HR3 56.2 dB, HR5 68.4 dB, image rejection 60.2 dB, pout -3.64 dBm, 28.7 mW (15.4 mA from vdda) and an rfout DC level of 764 mV. The image is 35.9 dB down or better on every sample. `powerdown` at ff_hot reads 0.141 uA on vdda and 0.001 uA on vclk. With vdda at 1.62 V and vclk at 1.98 V (ff, 85 C, `powerdown` run once outside CI with the first cut of the driver) it read 0.118 uA in all, and 0.123 uA with vdda at 1.80 V.
+"n/a" marks a corner where no row states that figure, and an empty cell a figure that this record does not give. The wake-up, split-supply, counter and power-down entry rows, and the 100 MHz and active-power rows, are judged in the same sign-off run, but their figures are not copied here yet. Runs made with `signoff sim` on the final LO driver, outside CI, read: `chain` at tt with nominal devices and the 10 um keeper reads HR3 52.3 dB, HR5 61.8 dB, image 68.0 dB, pout -4.33 dBm and 29.81 mW of active power (28.06 mW from vdda, 1.75 mW from vclk), against the 30 mW limit (extracted core). That leaves only 0.19 mW of margin. The extracted LO wires (about 100 fF a phase against the 30 fF estimate) and the coupled pull-up gates added about 1.1 mW to the first cut's 28.7 mW. With the 4 um keeper the same bench read 29.57 mW and 51.8 dB at both 250 and 100 MHz. `chain` at ss_cold with vclk 1.98 V reads 53.6 dB at 250 MHz and 52.0 dB at 100 MHz (extracted core, nominal devices), where the first cut read 41.1 dB (schematic). `chain` at ff_hot with vdda 1.62 V reads 69.2 dB (schematic core). `wakeup` read 110.8, 141.9 and 105.2 ns at tt, ss_cold and ff_hot before the LO driver change, with ready 75.9, 45.0 and 81.5 ns after the output settled (schematic core).
+
+The rejection of the core's own output current shows what the match hides. `core_hr` at tt with nominal devices reads 50.5 dB at rfout but 40.6 dB on the core's current (58.4 and 47.5 dB with the schematic core). The match's shunt capacitor presents about 43 ohm at 3LO against 200 ohm at LO, so rfout reads the core's rejection about 10 dB better. With the first cut of the LO driver and vclk 1.98 V at ss_cold, `core_current` read 29.2 dB on the core's current and 41.0 dB at rfout, and 47.7 and 60.7 dB after the change (schematic core).
 
 ![Spectrum at rfout](doc/plots/spectrum_tt.png)
 
@@ -64,7 +63,7 @@ Every figure below comes from the schematic, with estimated wire loads and junct
 
 The spectrum shows the chain at tt. The tones at twice and three times LO + fbb (bins 34 and 51) are harmonics of the wanted tone, which no row reads. The wake-up plot compares the carrier at the load after pd falls with a copy enabled from time zero. The overshoot near 80 ns follows the driver's enable.
 
-One chain run at tt takes 268 s of CPU time on one thread (its ngspice deck timed alone under `/usr/bin/time`, one 64 ns window after 100 ns of settling, 4 ps maximum step). Two consecutive windows at tt agree within 0.19 dB on HR3, HR5 and pout (`chain` at tt with `--at windows=2`), and on the first cut of the driver, halving the maximum step to 2 ps moved them by under 0.05 dB. For some chain and ripple runs the operating point is found only by ngspice's transient fallback, which signoff notes.
+One chain run at tt took 268 s of CPU time on one thread with the core's schematic (its ngspice deck timed alone under `/usr/bin/time`, one 64 ns window after 100 ns of settling, 4 ps maximum step). With the extracted core, a chain run at tt took about 8 minutes of wall time under `signoff sim` on a machine with every core busy, and it was not timed alone. Two consecutive windows at tt agreed within 0.19 dB on HR3, HR5 and pout with the schematic core (`chain` at tt with `--at windows=2`). For some chain and ripple runs the operating point is found only by ngspice's transient fallback, which signoff notes.
 
 Noise is not reported yet. ngspice has no periodic noise analysis, so the noise of this clocked circuit will be an estimate from `.noise` when it is added.
 
