@@ -54,7 +54,7 @@ The figures below were printed by the named bench in the sign-off run of `.ci/ru
 | Driver phase margin | `driver_loop` | extracted core | 67.46 | 62.53 | 73.30 | at least 45 deg |
 | Bias start-up | `startup` | schematic | 15.07 | 15.57 | 14.62 | at most 80 ns |
 
-"n/a" marks a corner where no row states that figure, and an empty cell a figure that this record does not give. In the same run `chain` at 100 MHz LO read 51.77, 52.80 and 53.04 dB at tt, ss_cold and ff_hot (nominal devices), active power at tt read 29.57 mW, and `pd_entry` read pg 19.7, 12.2 and 23.5 mV above vdda. `lo_recover` read recovered = 0 at ss_cold on that commit, with the 4 um keeper, which the 10 um keeper mends (below). The wake-up figures of that run are not copied here. Runs made with `signoff sim` on the final LO driver, outside CI, read: `chain` at tt with nominal devices and the 10 um keeper reads HR3 52.3 dB, HR5 61.8 dB, image 68.0 dB, pout -4.33 dBm and 29.81 mW of active power (28.06 mW from vdda, 1.75 mW from vclk), against the 30 mW limit (extracted core). That leaves only 0.19 mW of margin. The extracted LO wires (about 100 fF a phase against the 30 fF estimate) and the coupled pull-up gates added about 1.1 mW to the first cut's 28.7 mW. With the 4 um keeper the same bench read 29.57 mW and 51.8 dB at both 250 and 100 MHz. `chain` at ss_cold with vclk 1.98 V reads 53.6 dB at 250 MHz and 52.0 dB at 100 MHz (extracted core, nominal devices), where the first cut read 41.1 dB (schematic). `chain` at ff_hot with vdda 1.62 V reads 69.2 dB (schematic core). `wakeup` read 110.8, 141.9 and 105.2 ns at tt, ss_cold and ff_hot before the LO driver change, with ready 75.9, 45.0 and 81.5 ns after the output settled (schematic core).
+"n/a" marks a corner where no row states that figure, and an empty cell a figure that this record does not give. In the same run `chain` at 100 MHz LO read 51.77, 52.80 and 53.04 dB at tt, ss_cold and ff_hot (nominal devices), active power at tt read 29.57 mW, and `pd_entry` read pg 19.7, 12.2 and 23.5 mV above vdda. `lo_recover` read recovered = 0 at ss_cold on that commit, with the 4 um keeper, which the 10 um keeper mends (below). `wakeup` read 115.2 and 141.6 ns at tt and ss_cold (ready 71.5 and 45.3 ns after the output settled, final amplitude within 0.03 dB). The ff_hot wake-up run had not finished when this table was written. Runs made with `signoff sim` on the final LO driver, outside CI, read: `chain` at tt with nominal devices and the 10 um keeper reads HR3 52.3 dB, HR5 61.8 dB, image 68.0 dB, pout -4.33 dBm and 29.81 mW of active power (28.06 mW from vdda, 1.75 mW from vclk), against the 30 mW limit (extracted core). That leaves only 0.19 mW of margin. The extracted LO wires (about 100 fF a phase against the 30 fF estimate) and the coupled pull-up gates added about 1.1 mW to the first cut's 28.7 mW. With the 4 um keeper the same bench read 29.57 mW and 51.8 dB at both 250 and 100 MHz. `chain` at ss_cold with vclk 1.98 V reads 53.6 dB at 250 MHz and 52.0 dB at 100 MHz (extracted core, nominal devices), where the first cut read 41.1 dB (schematic). `chain` at ff_hot with vdda 1.62 V reads 69.2 dB (schematic core). Before the LO driver change, `wakeup` read 110.8, 141.9 and 105.2 ns at tt, ss_cold and ff_hot, with ready 75.9, 45.0 and 81.5 ns after the output settled (schematic core).
 
 The rejection of the core's own output current shows what the match hides. `core_hr` at tt with nominal devices reads 50.5 dB at rfout but 40.6 dB on the core's current (58.4 and 47.5 dB with the schematic core). The match's shunt capacitor presents about 43 ohm at 3LO against 200 ohm at LO, so rfout reads the core's rejection about 10 dB better. With the first cut of the LO driver and vclk 1.98 V at ss_cold, `core_current` read 29.2 dB on the core's current and 41.0 dB at rfout, and 47.7 and 60.7 dB after the change (schematic core).
 
