@@ -4,9 +4,10 @@
 
 * Bias diode and enable
 * At ss_cold the inverter needs about 1.57 V, so the header sits in triode and the
-* inverter's own threshold sets the current. The finger count was set for a header drop
-* under 50 mV there. At tt and ff_hot the header saturates at about 0.2 V and mirrors
-* roughly 500 : 1 rather than 900 : 1, for 9.8 mA at tt and 17 mA at ff_hot.
+* inverter's own threshold sets the current, with about 59 mV across the header. At tt
+* and ff_hot the header saturates at about 0.2 V and mirrors roughly 450 : 1 rather than
+* 780 : 1, for 9.0 mA at tt. 900 fingers drew 9.8 mA there and left the macro 0.15 mW
+* under the specification's 30 mW, for 0.13 dB more output power.
 xdiode pg pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 um: one header finger
 xpass pg en ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: under 20 mV at 20 uA
 xrelease pg en vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40 um: holds pg within 25 mV of vdda while enb recharges
@@ -29,7 +30,7 @@ xkick5 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xkick1
 * Supply header
 * High threshold keeps the power-down leakage near 10 nA at ff_hot, where an lvt header
 * of this width would leak about 0.4 mA.
-xheader vdi pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4500 l=0.15 nf=900 ad=652.5 as=652.5 pd=5022 ps=5022 ; 900 x 5 um: 49 mV in triode at 4 mA, ss_cold
+xheader vdi pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3900 l=0.15 nf=780 ad=565.5 as=565.5 pd=4352 ps=4352 ; 780 x 5 um: 59 mV in triode at 3.8 mA, ss_cold
 
 * Inverter supply decoupling
 * The inverter must see a stiff supply at 250 MHz, or the header would turn its PMOS

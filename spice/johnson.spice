@@ -103,49 +103,49 @@ xdr_qb4_p dr_qb4 qb4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12
 * The first two stages are skewed to bring the phases to 50% duty. A storage node
 * rises through two dynamic stages and falls through one, which would otherwise hold
 * each phase high about 1.5% longer than low.
-xpa0_n pa0 qb1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.8 um: weak, delays the phase fall
+xpa0_n pa0 qb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: weak, delays the phase fall. 0.8 um held the LO nets at 48.8% duty at ff, 1.62 V, 85 C, and 1.1 um let complementary LO phases overlap at tt
 xpa0_p pa0 qb1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: hvt, light load on the flop output
 xpb0_n pb0 pa0 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: hastens the phase rise
 xpb0_p pb0 pa0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: hvt, weak, delays the phase fall
 xpc0_n ph0 pb0 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: drives the LO driver's gate in 40 ps at ss_cold
 xpc0_p ph0 pb0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: hvt, sharp fall of the LO driver input keeps its vclk delay small
-xpa1_n pa1 qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.8 um: as xpa0_n
+xpa1_n pa1 qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xpa0_n
 xpa1_p pa1 qb2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: as xpa0_p
 xpb1_n pb1 pa1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: as xpb0_n
 xpb1_p pb1 pa1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: as xpb0_p
 xpc1_n ph1 pb1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: as xpc0_n
 xpc1_p ph1 pb1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: as xpc0_p
-xpa2_n pa2 qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.8 um: as xpa0_n
+xpa2_n pa2 qb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xpa0_n
 xpa2_p pa2 qb3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: as xpa0_p
 xpb2_n pb2 pa2 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: as xpb0_n
 xpb2_p pb2 pa2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: as xpb0_p
 xpc2_n ph2 pb2 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: as xpc0_n
 xpc2_p ph2 pb2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: as xpc0_p
-xpa3_n pa3 qb4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.8 um: as xpa0_n
+xpa3_n pa3 qb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xpa0_n
 xpa3_p pa3 qb4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: as xpa0_p
 xpb3_n pb3 pa3 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: as xpb0_n
 xpb3_p pb3 pa3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: as xpb0_p
 xpc3_n ph3 pb3 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: as xpc0_n
 xpc3_p ph3 pb3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: as xpc0_p
-xpa4_n pa4 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.8 um: as xpa0_n
+xpa4_n pa4 q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xpa0_n
 xpa4_p pa4 q1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: as xpa0_p
 xpb4_n pb4 pa4 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: as xpb0_n
 xpb4_p pb4 pa4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: as xpb0_p
 xpc4_n ph4 pb4 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: as xpc0_n
 xpc4_p ph4 pb4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: as xpc0_p
-xpa5_n pa5 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.8 um: as xpa0_n
+xpa5_n pa5 q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xpa0_n
 xpa5_p pa5 q2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: as xpa0_p
 xpb5_n pb5 pa5 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: as xpb0_n
 xpb5_p pb5 pa5 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: as xpb0_p
 xpc5_n ph5 pb5 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: as xpc0_n
 xpc5_p ph5 pb5 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: as xpc0_p
-xpa6_n pa6 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.8 um: as xpa0_n
+xpa6_n pa6 q3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xpa0_n
 xpa6_p pa6 q3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: as xpa0_p
 xpb6_n pb6 pa6 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: as xpb0_n
 xpb6_p pb6 pa6 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: as xpb0_p
 xpc6_n ph6 pb6 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: as xpc0_n
 xpc6_p ph6 pb6 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: as xpc0_p
-xpa7_n pa7 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.8 um: as xpa0_n
+xpa7_n pa7 q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xpa0_n
 xpa7_p pa7 q4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: as xpa0_p
 xpb7_n pb7 pa7 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: as xpb0_n
 xpb7_p pb7 pa7 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: as xpb0_p

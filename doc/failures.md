@@ -44,7 +44,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Header gate pushed above vdda at power-down entry.** When drv_en fell, the 4 um PMOS raised enb in a few ns and the 9 pF kick capacitor pushed pg up while xrelease (1 um) could only hold it through about 2 kohm. `pd_entry` read pg 339 mV above vdda and 2.29 V across xpass gate to drain at ff_hot (288 mV and 2.06 V at tt), and pg took over 80 ns to come back. The kick is now driven fast only on the falling edge of enb, at wake-up. enb rises through a 2 um PMOS, which recharges the kick in 40 to 100 ns, and xrelease is 40 um wide, so it holds pg within 24 mV of vdda meanwhile (`pd_entry` at tt, ss_cold and ff_hot). The header supply still returns within 5% 4.3 to 7.3 ns after drv_en. The largest gate voltage in the driver (`vg_max_v`) still reads 1.99 V at ff_hot, across the setb inverter from gate to drain, because setb is coupled about 10 mV below ground as the enable falls. That is ordinary switching coupling, so no row holds `vg_max_v` to 1.98 V, and `pd_entry_pg_over_mv` holds pg instead.
 
-**Still open: pout below -6 dBm at ff_rc_high on the extracted core.** With the drawn core in place of its schematic, `driver_gain` reads 1.2 to 1.3 dB less (-5.22 against -3.89 dBm at ss_cold, -6.43 against -5.20 dBm at ff_rc_high), and `chain` with nominal devices at ff_rc_high (ff, 1.98 V, 85 C, res and cap high, a crossing in `benches/crossings.toml`) reads -6.78 dBm against the specification's -6 dBm. The inverter's input capacitance through Cc against the core's source resistance already limits the gain, and the extracted sum_p carries about 264 fF of coupling and twice the schematic's junction (203 um^2 and 1507 um, of which one gate dummy carries 107 um^2 and 795 um). The driver has not been changed for it yet. The junction total should be checked for double counting in the extraction first.
+**pout below -6 dBm at ff devices with res and cap high.** With the drawn core in place of its schematic, `driver_gain` read 1.2 to 1.3 dB less (-5.22 against -3.89 dBm at ss_cold, -6.43 against -5.20 dBm at ff_rc_high), and `chain` with nominal devices at ff_rc_high (ff, 1.98 V, 85 C, res and cap high, a crossing in `benches/crossings.toml`) read -6.78 dBm against the specification's -6 dBm. At that crossing the bias current is lowest against the fast devices, so the header runs as a current source with about 0.39 V across it and the inverter carries 12.9 mA. Raising the match from 200 to 300 ohm raised the voltage gain by only 0.8 dB and lowered pout by 1.2 dB, which puts the driver's output resistance near 70 ohm at 250 MHz. The match now transforms 50 ohm to 120 ohm, which draws more power from that source. `driver_gain` then reads -3.20 dBm at tt (-4.26 with 200 ohm), -4.29 at ss_cold (-4.65), -3.33 at ff_hot (-4.71) and -4.58 at ff_rc_high (-5.89), and 100 ohm read -3.00, -4.35, -2.99 and -4.27 dBm. 120 ohm was kept because it costs about 1.3 dB less 3LO filtering at rfout than 100 ohm does. With the final phase buffers and driver header, `chain` at ff_rc_high with nominal devices reads -5.03 dBm and 48.7 dB, and at tt -3.47 dBm and 49.7 dB (extracted core). The core's own current rejection does not depend on the match.
+
+**Active power 0.15 mW under the limit.** With the 120 ohm match and the 10 um LO keeper, `chain` at tt read 29.85 mW against the specification's 30 mW, and a few mV of offset in the beta multiplier moves every mirrored current by a few percent. The driver's header went from 900 to 780 fingers, which cuts the inverter's current at tt from 9.8 to 9.0 mA (`driver_gain`) and costs 0.13 dB of output power at tt, ss_cold and ff_rc_high. `chain` at tt now reads 28.24 mW.
 
 ## Clock buffer and counter
 
@@ -59,6 +61,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 **Power-down leakage of 0.24 uA in the clock buffer at ff_hot.** A header shared by both sides of the second stage was held at vdda by the side whose PMOS was on, so the other side's regular PMOS leaked. Each side has its own header, and `lo_powerdown` reads 7 nA.
 
 **LO duty cycle of 51.5 to 51.9%.** A storage node rises through two dynamic stages but falls through one. The first two phase-buffer stages are skewed, and the duty cycle is within 50 +/- 0.7% at every corner.
+
+**LO duty of 48.8% at fast devices and 1.62 V.** With the coupled pull-up gate and its 10 um keeper, the phase nets ran at 51.4% duty and the LO nets at 48.7 to 49.0% at ff, 1.62 V, 85 C (`lo_phases` and `lo_recover` at ff_low_hot and ff_vclk_high), against 49.9 to 50.0% at ss_vclk_low. Both `lo_recover` copies then missed the 50 +/- 1% bound. The first stage of every phase buffer, which sets how late a phase falls, was widened from 0.8 um. 1.2 um moved the LO duty by +0.78% and 1.1 um by +0.62%, which centred it over the crossings, but `chain` at tt then read 48.7 dB instead of 50.7 dB. With the LO nets at 50.3 to 50.55% duty, complementary phases overlap, and the overlap conductance on sum_p has the 4LO pattern described above for the split supplies. The width is 1.0 um, which keeps every LO net within 49.18 to 50.44% at every corner and crossing (`lo_recover`), with `chain` at tt reading 49.7 dB. The duty bound and the rejection pull in opposite directions here, because the rejection is best with a small gap between complementary phases (54.4 dB at ff_low_hot, where the duty is near 49.3%).
 
 **Counter recovery row checked less than it stated.** `lo_recover` computed `recovered` before its duty-cycle loop, so the duty never entered the figure, and nothing checked that the counter had started in 0100, so an initial condition that did not take would also have passed. `recovered` is now computed after the duty checks. It requires the start state 0100, every measure found, a legal sequence for at least the last eight cycles and every LO phase within 50 +/- 1% duty. A second copy in the same deck covers the start as it happens in use. Its clock buffer is enabled with no clock and no initial condition, cnt_run rises at 1 ns and the clock starts at 4 ns. That copy prints `late_clock_recovered`, held by the project row `counter_late_clock`. Two patched copies of the deck, run outside the project at tt, read `recovered = 0` as they must. In the first, the third flop's correction was removed, and the counter cycled 4, 10, 13, 6, 11, 5, 2, 9 for all 16 cycles. The second was started in the legal state 1000.
 
