@@ -6,7 +6,7 @@ CORNER ?= tt
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG = signoff/gosweave.toml
 
-.PHONY: all setup rtl layout layout-plot test chain bench plots signoff clean
+.PHONY: all setup rtl layout layout-plot sequencer-check flow test chain bench plots signoff clean
 
 all: rtl layout
 
@@ -34,9 +34,9 @@ build/rtl/sequencer.spice: build/rtl/sequencer.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
 		--top sequencer --source rtl/sequencer.sv
 
-build/rtl/sequence_run: rtl/sequencer.sv tests/rtl/sequence_run.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+# Sequencer logic: bench and reset test in Icarus, bench in Verilator
+sequencer-check:
+	$(PYTHON) scripts/sequencer_check.py build/rtl/check --require-zero
 
 # Core layout: Magic draws the core from the kit's generators
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -55,10 +55,12 @@ build/layout/core.gds: layout/core.tcl
 layout-plot: build/layout/core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/core_layout.png
 
-# Unit tests and the sequencer trace
-test: setup rtl build/rtl/sequence_run
-	@echo "test: printed sequencer wake-up trace in Icarus (not a test, it checks nothing)"
-	vvp -n build/rtl/sequence_run
+# Sequencer through the stock OpenROAD flow
+flow:
+	$(PYTHON) scripts/flow.py build/flow
+
+# Unit tests and the sequencer's logic checks
+test: setup rtl sequencer-check
 	@echo "test: read-out and record reader cases in pytest"
 	$(PYTHON) -m pytest -v tests
 
@@ -72,12 +74,14 @@ bench: setup rtl layout
 
 # Datasheet plots from the chain and wake-up benches at typical
 plots: setup rtl layout
-	signoff sim $(CONFIG) chain --corner tt --samples 0 --out build/plots/chain
-	signoff sim $(CONFIG) wakeup --corner tt --out build/plots/wakeup
-	$(PYTHON) scripts/plots.py spectrum build/plots/chain/spec/chain/tt doc/plots/spectrum_tt.png \
-		--title "chain bench, tt, 250 MHz LO, schematic, nominal devices"
+	signoff sim $(CONFIG) chain --corner tt --samples 0 --at flo=100e6,150e6,200e6,250e6 -j 4 --out build/plots/chain
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --out build/plots/wakeup
+	$(PYTHON) scripts/plots.py spectrum build/plots/chain/spec/chain/tt_flo_250000000.0 doc/plots/spectrum_tt.png \
+		--title "chain bench, tt, 250 MHz LO, extracted core, nominal devices"
+	$(PYTHON) scripts/plots.py frequency build/plots/chain/spec/chain/tt_flo_* doc/plots/hr_frequency_tt.png \
+		--title "chain bench, tt, extracted core, nominal devices"
 	$(PYTHON) scripts/plots.py wakeup build/plots/wakeup/spec/wakeup/tt doc/plots/wakeup_tt.png \
-		--title "wakeup bench, tt, 100 MHz LO, schematic, under the sequencer"
+		--title "wakeup bench, tt, 100 MHz LO, extracted core, under the sequencer"
 
 # Whole sign-off run
 signoff: setup rtl layout
