@@ -65,18 +65,50 @@ def wakeup_plot(folder, output, title):
     print(f"plots: wrote {output}")
 
 
+def frequency_plot(folders, output, title):
+    points = []
+    for folder in folders:
+        info = read_info(os.path.join(folder, "wave_info.txt"), ["fbb_hz"])
+        figures = harmonics.analyse("chain", folder)
+        points.append((16 * info["fbb_hz"] / 1e6, figures["hr3_db"], figures["hr5_db"]))
+        print(f"plots: {folder}: LO {points[-1][0]:.1f} MHz, HR3 {points[-1][1]:.2f} dB, "
+              f"HR5 {points[-1][2]:.2f} dB")
+    points.sort()
+    frequency, hr3, hr5 = (np.array(values) for values in zip(*points))
+
+    # Draw HR3 and HR5 against the LO frequency
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    axes.plot(frequency, hr3, "o-", label="HR3 (3LO - fbb)")
+    axes.plot(frequency, hr5, "s-", label="HR5 (5LO + fbb)")
+    axes.axhline(32, color="k", linewidth=0.8, linestyle=":", label="limit, 32 dB")
+    axes.set_xlabel("LO frequency (MHz)")
+    axes.set_ylabel("rejection at rfout (dB)")
+    axes.set_ylim(20, 80)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from bench records")
-    parser.add_argument("kind", choices=["spectrum", "wakeup"])
-    parser.add_argument("folder", help="run folder holding wave.dat and wave_info.txt")
+    parser.add_argument("kind", choices=["spectrum", "wakeup", "frequency"])
+    parser.add_argument("folder", nargs="+",
+                        help="run folder holding wave.dat and wave_info.txt (several for frequency)")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
     try:
-        if args.kind == "spectrum":
-            spectrum_plot(args.folder, args.output, args.title)
+        if args.kind == "frequency":
+            frequency_plot(args.folder, args.output, args.title)
+        elif len(args.folder) != 1:
+            raise WaveError(f"{args.kind} takes one run folder")
+        elif args.kind == "spectrum":
+            spectrum_plot(args.folder[0], args.output, args.title)
         else:
-            wakeup_plot(args.folder, args.output, args.title)
+            wakeup_plot(args.folder[0], args.output, args.title)
     except WaveError as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
