@@ -6,7 +6,7 @@ CORNER ?= tt
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG = signoff/gosweave.toml
 
-.PHONY: all setup rtl layout layout-plot sequencer-check flow test chain bench plots signoff clean
+.PHONY: all setup rtl layout layout-plot sequencer-check flow yield test chain bench plots signoff clean
 
 all: rtl layout
 
@@ -58,6 +58,10 @@ layout-plot: build/layout/core.gds scripts/layout_png.py
 # Sequencer through the stock OpenROAD flow
 flow:
 	$(PYTHON) scripts/flow.py build/flow
+
+# Mismatch yield of the model, 200 fixed-seed samples at tt, outside CI
+yield: setup rtl layout
+	$(PYTHON) model/yield.py --samples 200 --cores 3 --out build/yield
 
 # Unit tests and the sequencer's logic checks
 test: setup rtl sequencer-check

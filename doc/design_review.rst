@@ -330,3 +330,69 @@ its own (L1).
        schematic, set by branches that span the whole array.
      - Row ``core_hr_db`` on the extracted core, six samples at every
        corner. Every chain-class row simulates the extracted core.
+
+Review of the changed match and phase buffers
+---------------------------------------------
+
+After the core was drawn, the off-core match was lowered from 200 to 120 ohm
+and the first stage of each phase buffer was widened. Both changes were
+reviewed from the specification, the plan and a note of the changes alone,
+with hand calculations and small decks of ideal elements. Each finding below
+comes with its worked case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - M1
+     - If the whole network is scaled as 1/fc for a 100 MHz carrier, the DC
+       block grows to 250 pF. The output then charges it to the rail while
+       Cc recovers through Rf after drv_en, and a model of the driver
+       settles 106 to 148 ns after drv_en at slow trip points, 200 to 242 ns
+       after pd against the 250 ns limit.
+     - moderate
+     - Wrong for this network. The DC block is 100 pF at every carrier and
+       only the shunt capacitor and the inductor scale (``benches/offcore.inc``).
+       The driver presets its input to its own trip point for about 30 ns
+       after its enable, so Cc does not recover through Rf alone.
+     - ``wakeup`` at 100 MHz with the scaled match at every corner, rows
+       ``wakeup_ns``, ``wakeup_final_error_db`` and
+       ``wakeup_ready_margin_ns``.
+   * - M2
+     - Active power at tt read 29.85 mW against the 30 mW limit, a margin of
+       0.5%. An offset of a few mV in the beta multiplier moves every
+       mirrored current by 1.5 to 6%, which is 2 to 8 times that margin.
+     - moderate
+     - Fixed. The driver's header went from 900 to 780 fingers, which cuts
+       its current at tt from 9.8 to 9.0 mA for 0.13 dB less output power.
+       ``chain`` at tt with nominal devices reads 28.24 mW (extracted core).
+     - Row ``power_mw``. ``chain`` and ``driver_gain`` at every crossing
+       (``doc/crossings.md``).
+   * - M3
+     - The change's own figures show that the driver's output swing, not
+       its gain, sets the output power at the corners. rfout carries
+       306 to 316 mV peak at ss and at ff with res and cap high, and
+       -6 dBm needs 260 mV, so the margin is about 1.2 dB there.
+     - minor
+     - Stated in the datasheet. No compression figure was added to the
+       block benches. The output power is measured in the whole chain at
+       every corner and mismatch sample, and at every crossing.
+     - Row ``pout_dbm`` (six samples at each corner). ``chain`` at the
+       crossings, worst -5.03 dBm at ff with res and cap high.
+
+The review also worked these cases, which did not fail: the match's
+impedances (120 ohm at LO, 3.8 - j51 ohm at 3LO, 0.4 - j26.8 ohm at 5LO,
+0.49 dB of inductor loss), the output swing against -6 dBm at every
+reported corner, the loss of 3LO and 5LO filtering at rfout (0.9 to 2.7 dB
+by hand, 1.4 dB measured), the driver loop's stability with both carriers'
+networks, the ripple sidebands with the new load (about 0.4 dB), the
+power-down current, and the phase-buffer change's effect on skew, which is
+common to every quad. It also noted that a gap or overlap between
+complementary LO phases modulates the sum-node conductance at 4LO, a
+mechanism that the plan's rejection budget leaves out. That mechanism is
+the one behind F1, and the model holds it.

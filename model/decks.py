@@ -1,0 +1,344 @@
+"""Decks of the model bench"""
+
+import os
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+LO_NODES = [f"lo{k}" for k in range(8)]
+BASEBAND_NODES = ["bb_ip", "bb_in", "bb_qp", "bb_qn"]
+
+
+class DeckError(Exception):
+    """A deck that cannot be built from the project's files."""
+
+
+def absolute_includes(lines):
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            path = words[1].strip("\"'")
+            if not os.path.isabs(path):
+                path = os.path.join(ROOT, path)
+            if not os.path.isfile(path):
+                raise DeckError(f"missing include {path}")
+            line = f".include {path}"
+        out.append(line)
+    return out
+
+
+def chain_circuit(path=None, overrides=None):
+    """The chain bench's circuit and analysis lines, without its title and control block.
+
+    overrides replaces the value of a .param line, as a row's parameter would.
+    """
+    path = path or os.path.join(ROOT, "benches", "chain.sp")
+    overrides = dict(overrides or {})
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower().startswith(".control"):
+            break
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".param" and "=" in words[1]:
+            name = words[1].split("=", 1)[0].lower()
+            if name in overrides:
+                line = f".param {name}={overrides.pop(name)}"
+        body.append(line)
+    else:
+        raise DeckError(f"{path} has no .control block")
+    if overrides:
+        raise DeckError(f"{path} has no .param line for {', '.join(sorted(overrides))}")
+    if not any(line.lower().startswith(".tran") for line in body):
+        raise DeckError(f"{path} has no .tran line")
+    return absolute_includes(body)
+
+
+def chain_value(name, path=None):
+    """A numeric .param of the chain bench, such as flo."""
+    path = path or os.path.join(ROOT, "benches", "chain.sp")
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith(name + "="):
+                try:
+                    return float(words[1].split("=", 1)[1])
+                except ValueError:
+                    break
+    raise DeckError(f"{path} gives no numeric .param {name}")
+
+
+def resistor_paths(branches, prefix):
+    """ngspice names of each unit's head and body resistors, by branch."""
+    paths = {}
+    for name, branch in sorted(branches.items()):
+        paths[name] = [(unit, f"@r.{prefix}.{unit}.rhead[resistance]", f"@r.{prefix}.{unit}.rbody[resistance]")
+                       for unit in branch.resistors]
+    return paths
+
+
+def unit_echo(branches, prefix, target="units.txt"):
+    """Control lines that write every resistor unit's value as drawn in this run."""
+    lines = []
+    first = True
+    for name, units in resistor_paths(branches, prefix).items():
+        for unit, head, body in units:
+            lines.append(f"let unit_ohm = {head} + {body}")
+            redirect = ">" if first else ">>"
+            lines.append(f'echo "{name} {unit} $&unit_ohm" {redirect} {target}')
+            first = False
+    return lines
+
+
+def chain_deck(header, netlist, branches, overrides=None,
+               title="gosweave model bench, chain with edge and branch records"):
+    """The chain bench's circuit with the records the model reads, from the same run."""
+    top = "xdut"
+    lo = [f"v({top}.{node})" for node in LO_NODES]
+    baseband = [f"v({top}.{node})" for node in BASEBAND_NODES]
+    sums = [f"v({top}.sum_p)", f"v({top}.sum_n)"]
+    branch_nodes = [f"v({top}.xcore.{name})" for name in sorted(branches)]
+    wave = ["v(rfout)", "v(load)"] + lo + sums + baseband + branch_nodes
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += chain_circuit(overrides=overrides)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(wave + ["v(fbb_probe)"]),
+        "run",
+        "",
+        "* Hand the window to the read-out",
+        "let fbb = v(fbb_probe)[0]",
+        'echo "fbb_hz = $&fbb" > wave_info.txt',
+        "wrdata wave.dat " + " ".join(wave),
+        "",
+        "* Resistor units as drawn in this run",
+    ]
+    lines += unit_echo(branches, f"{top}.xcore")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def probe_core(netlist, branch_names):
+    """The core subcircuit again, as core_probe, with its branch nodes brought out as ports."""
+    import core_netlist
+    lines = core_netlist.core_text(netlist)
+    header = [lines[0]]
+    body = lines[1:]
+    while body and body[0].startswith("+"):
+        header.append(body.pop(0))
+    words = " ".join(line.lstrip("+") for line in header).split()
+    ports = [word for word in words[2:] if "=" not in word]
+    defaults = [word for word in words[2:] if "=" in word]
+    names = [name for name in branch_names if name not in ports]
+    return [" ".join([".subckt", "core_probe"] + ports + names + defaults)] + body[:-1] + [".ends core_probe"]
+
+
+def block_deck(header, netlist, branch_names, flo, bins,
+               title="gosweave model bench, driver transfer, branch capacitance and switch curve"):
+    """Block runs at the run's corner for the model: transfer and branch-node capacitance.
+
+    The core is held with lo0 to lo3 high for the transfer, so each sum node sees one branch
+    of every quad, as it does at any instant of the running LO. The branch-node capacitance is
+    read with every switch off.
+    """
+    fbb = flo / 16
+    branch_ports = " ".join(branch_names)
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'benches', 'offcore.inc')}",
+        f".include {os.path.join(ROOT, 'benches', 'sources.inc')}",
+        f".param flo={flo:.9e}",
+        ".param bb_cm=0.35",
+    ]
+    lines += probe_core(netlist, branch_names)
+    lines += [
+        "",
+        "* Supplies",
+        "vdda vdda 0 {vdd}",
+        "",
+        "* Static LO state",
+    ]
+    for k, node in enumerate(LO_NODES):
+        level = "{vclk}" if k < 4 else "0"
+        lines.append(f"v{node} {node} 0 {level}")
+    lines += [
+        "",
+        "* Baseband DAC at its common mode, buffers and bias",
+        "xdac_ip bbi_p dac level={bb_cm}",
+        "xdac_in bbi_n dac level={bb_cm}",
+        "xdac_qp bbq_p dac level={bb_cm}",
+        "xdac_qn bbq_n dac level={bb_cm}",
+        "xbias vdda ib_drv ib_bip ib_bin ib_bqp ib_bqn vdda 0 bias",
+        "xbuf_ip bbi_p bb_ip bb_ip vdda ib_bip vdda 0 bbbuf",
+        "xbuf_in bbi_n bb_in bb_in vdda ib_bin vdda 0 bbbuf",
+        "xbuf_qp bbq_p bb_qp bb_qp vdda ib_bqp vdda 0 bbbuf",
+        "xbuf_qn bbq_n bb_qn bb_qn vdda ib_bqn vdda 0 bbbuf",
+        "",
+        "* Core, driver and off-core network, as in the upconverter",
+        f"xcore lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_ip bb_in bb_qp bb_qn sum_p sum_n 0 {branch_ports} core_probe",
+        "xdriver sum_p sum_n rfout vdda ib_drv vdda 0 driver",
+        "xoffcore rfout load 0 offcore fc={flo}",
+        "cw_rfout rfout 0 50f",
+        "",
+        "* Unit currents into the sum nodes and the branch nodes",
+        "iin_p 0 sum_p dc 0 ac 0",
+        "iin_n 0 sum_n dc 0 ac 0",
+    ]
+    for name in branch_names:
+        lines.append(f"iin_{name} 0 {name} dc 0 ac 0")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "",
+        "* Transfer from each sum node",
+    ]
+    for side in ("p", "n"):
+        other = "n" if side == "p" else "p"
+        lines += [
+            f"alter iin_{side} acmag = 1",
+            f"alter iin_{other} acmag = 0",
+            f"ac lin {bins} {fbb:.9e} {bins * fbb:.9e}",
+            f"wrdata transfer_{side}.dat v(rfout) v(sum_p) v(sum_n)",
+        ]
+    lines += [
+        "alter iin_n acmag = 0",
+        "",
+        "* Branch-node capacitance with every switch off",
+        "alter vlo0 dc = 0",
+        "alter vlo1 dc = 0",
+        "alter vlo2 dc = 0",
+        "alter vlo3 dc = 0",
+    ]
+    frequency = 8 * fbb
+    first = True
+    for name in branch_names:
+        lines += [
+            f"alter iin_{name} acmag = 1",
+            f"ac lin 1 {frequency:.9e} {frequency:.9e}",
+            f"let farad = imag(1/v({name}))/(2*pi*{frequency:.9e})",
+            f'echo "{name} $&farad" {">" if first else ">>"} branch_farad.txt',
+            f"alter iin_{name} acmag = 0",
+        ]
+        first = False
+    lines += [
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def switch_deck(header, unit_line, vclk, title="gosweave model bench, switch unit against its gate voltage"):
+    """One switch device with its source at the baseband common mode, gate swept to vclk.
+
+    unit_line is the device as the core's netlist has it, with its nodes renamed to sw_d,
+    sw_g, sw_s and 0. The gate-channel capacitance is read fully on.
+    """
+    words = unit_line.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    model = positional[-1]
+    device = f"@m.{words[0]}.m{model}"
+    lines = [
+        title,
+        f".include {header}",
+        ".param bb_cm=0.35",
+        f"vsw_g sw_g 0 {vclk:.6g}",
+        "vsw_s sw_s 0 {bb_cm}",
+        "vsw_d sw_d 0 {bb_cm + 0.005}",
+        unit_line,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"let channel_farad = abs({device}[cgs]) + abs({device}[cgd])",
+        'echo "channel_farad $&channel_farad" > channel.txt',
+        f"dc vsw_g 0 {vclk:.6g} 0.005",
+        "let switch_siemens = -i(vsw_d)/0.005",
+        "wrdata switch.dat switch_siemens",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def lo_path_deck(header, netlist, branches, flo, settle, periods, step=10e-12,
+                 title="gosweave model yield sample, LO path with the core as its load"):
+    """The LO path of the upconverter driving the core, baseband and sum nodes at 0.35 V.
+
+    Each switch's channel conductance is recorded through the run, so each branch's switch
+    conductance comes from the same run as the LO edges. The resistor units are read as drawn.
+    """
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'spice', 'johnson.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'sources.inc')}",
+        f".param flo={flo:.9e}",
+        "",
+        "* Supplies",
+        "vdda vdda 0 {vdd}",
+        "vclk vclk 0 {vclk}",
+        "",
+        "* LO path as in the upconverter",
+        "xclock clk_p clk_n clock_source freq={8*flo}",
+        "xclkbuf clk_p clk_n vdda ck vdda 0 clkbuf",
+        "xcounter ck vdda ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson",
+    ]
+    for k in range(8):
+        source = (k + 4) % 8
+        rest = "vdda" if k >= 4 else "0"
+        lines.append(f"xlodrv{k} ph{source} vdda {rest} lo{k} vclk 0 lodrv")
+    lines += ["", "* Wire load estimates, as in the upconverter", "cw_ck ck 0 15f"]
+    lines += [f"cw_ph{k} ph{k} 0 10f" for k in range(8)]
+    lines += [f"cw_lo{k} lo{k} 0 30f" for k in range(8)]
+    lines += [
+        "",
+        "* Core, baseband and sum nodes held at 0.35 V",
+        "xcore lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_ip bb_in bb_qp bb_qn sum_p sum_n 0 core",
+        "vcm cm 0 0.35",
+    ]
+    for node in BASEBAND_NODES + ["sum_p", "sum_n"]:
+        lines.append(f"r{node} cm {node} 200")
+    stop = settle + periods / flo
+    lines += [
+        "",
+        "* A 10 ps step cap kept the edge times within 0.05 ps of a 4 ps run. 20 ps moved them",
+        "* by up to 10 ps.",
+        f".tran 1p {stop:.9e} {settle - 1e-9:.9e} {step:.3e}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    conductances = []
+    saves = [f"v({node})" for node in LO_NODES]
+    for name, branch in sorted(branches.items()):
+        for node in ("sum_p", "sum_n"):
+            terms = [f"@m.xcore.{device}.m{branch.switch_model}[gds]" for device in branch.switches[node]]
+            saves += terms
+            conductances.append((f"g_{name}_{node}", terms))
+    for start in range(0, len(saves), 16):
+        lines.append("save " + " ".join(saves[start:start + 16]))
+    lines += ["run", ""]
+    for vector, terms in conductances:
+        lines.append(f"let {vector} = " + " + ".join(terms))
+    lines += [
+        "wrdata lo.dat " + " ".join(f"v({node})" for node in LO_NODES),
+        "wrdata switch_gds.dat " + " ".join(vector for vector, _ in conductances),
+        "",
+        "* Resistor units as drawn in this run",
+    ]
+    lines += unit_echo(branches, "xcore")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
