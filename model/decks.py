@@ -289,15 +289,21 @@ def lo_path_deck(header, netlist, branches, flo, settle, periods, step=10e-12,
         "vdda vdda 0 {vdd}",
         "vclk vclk 0 {vclk}",
         "",
+        "* Counter reset released at 1 ns, as the sequencer's cnt_run would, from 50 ohm",
+        "* Held running from time zero instead, the counter starts wherever the operating point",
+        "* leaves it, and a few mismatch samples stayed in an illegal loop for 40 ns.",
+        "vrun run_src 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "rrun run_src run 50",
+        "",
         "* LO path as in the upconverter",
         "xclock clk_p clk_n clock_source freq={8*flo}",
         "xclkbuf clk_p clk_n vdda ck vdda 0 clkbuf",
-        "xcounter ck vdda ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson",
+        "xcounter ck run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson",
     ]
     for k in range(8):
         source = (k + 4) % 8
         rest = "vdda" if k >= 4 else "0"
-        lines.append(f"xlodrv{k} ph{source} vdda {rest} lo{k} vclk 0 lodrv")
+        lines.append(f"xlodrv{k} ph{source} run {rest} lo{k} vclk 0 lodrv")
     lines += ["", "* Wire load estimates, as in the upconverter", "cw_ck ck 0 15f"]
     lines += [f"cw_ph{k} ph{k} 0 10f" for k in range(8)]
     lines += [f"cw_lo{k} lo{k} 0 30f" for k in range(8)]

@@ -16,6 +16,16 @@ import harmonics  # noqa: E402
 from records import WaveError, column, read_info, read_wave  # noqa: E402
 
 
+def finish(figure, axes, output, title, legend=False):
+    axes.set_title(title, fontsize=9)
+    if legend:
+        axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def spectrum_plot(folder, output, title):
     info = read_info(os.path.join(folder, "wave_info.txt"), ["fbb_hz"])
     header, data = read_wave(os.path.join(folder, "wave.dat"))
@@ -36,11 +46,7 @@ def spectrum_plot(folder, output, title):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level at rfout (dBc)")
     axes.set_ylim(-100, 10)
-    axes.set_title(title, fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    finish(figure, axes, output, title)
 
 
 def wakeup_plot(folder, output, title):
@@ -57,12 +63,7 @@ def wakeup_plot(folder, output, title):
     axes.plot(centres * 1e9 - start, reference * 1e3, "--", label="enabled from time zero")
     axes.set_xlabel("time from pd falling (ns)")
     axes.set_ylabel("carrier at the 50 ohm load (mV peak)")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    finish(figure, axes, output, title, legend=True)
 
 
 def frequency_plot(folders, output, title):
@@ -84,12 +85,7 @@ def frequency_plot(folders, output, title):
     axes.set_xlabel("LO frequency (MHz)")
     axes.set_ylabel("rejection at rfout (dB)")
     axes.set_ylim(20, 80)
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+    finish(figure, axes, output, title, legend=True)
 
 
 def main(argv=None):

@@ -31,46 +31,50 @@ pd, seq_clk -> sequencer -> bias_en, cnt_run, buf_en, drv_en, ready;    bias -> 
 
 ## Status
 
-The whole chain is transistors and the core is drawn. Every chain-class bench simulates the extracted core (capacitance only), and the core has its own sign-off configuration (`signoff/core.toml`) with DRC, LVS and the row `core_hr_db` on the extracted netlist. The model, the sequencer's self-checking bench, Verilator and the OpenROAD flow are not built yet. Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
+The whole chain is transistors and the core is drawn. Every chain-class bench simulates the extracted core (capacitance only), and the core has its own sign-off configuration (`signoff/core.toml`) with DRC, LVS and the row `core_hr_db` on the extracted netlist. The sequencer has a self-checking bench in Icarus and Verilator, a reset test and a run through the stock OpenROAD flow. The model (`model/`) takes each LO edge and each branch conductance from the very run it is compared with, holds the overlap of complementary phases and the charge on the drawn branch nodes, and agrees with the transistors within 0.4 dB at tt. The noise is an estimate from `.noise`, and `make yield` runs the model over 200 mismatch samples at tt, whose worst reads 47.7 dB (`doc/yield.md`). Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
 
-Each block's shortest bench has been run once at the crossings of the specification's ranges (`doc/crossings.md`), but the LO path and the core changed after those runs, so the crossings stay on the pending list. Two crossing misses are known. Output power at ff devices with res and cap high (1.98 V, 85 C) read -6.43 dBm in `driver_gain` and -6.78 dBm in `chain` on the first drawn core, against -6 dBm. The switch share of a branch read 6.2 to 6.6% against the 6% budget at ff_low_hot, ss_rc_low and ff_vclk_low (`core_check`), which no row reads.
+Each block's shortest bench has been run once at the crossings of the specification's ranges on the final circuits (`doc/crossings.md`). Every row holds there. The switch share of a branch reads 6.2 to 6.6% against the architecture's 6% budget at three crossings with vclk at 1.62 V and the resistors at their low corner, and no row reads it.
 
-The drawn core still costs rejection. `core_hr` at tt reads 50.5 dB at rfout and 40.6 dB on the core's own current, against 58.4 and 47.5 dB for the schematic (nominal devices). The charge on the branch wires, which are switched between sum_p and sum_n, sets the difference (`doc/failures.md`, Core layout).
+The drawn core still costs rejection. `core_hr` at tt reads about 49 dB at rfout and 40 dB on the core's own current, against 58.4 and 47.5 dB for the schematic (nominal devices). The charge on the branch wires, which are switched between sum_p and sum_n, sets the difference (`doc/failures.md`, Core layout). The datasheet (`doc/datasheet.md`) lists the figures over corners and crossings, and the weaknesses a user would meet.
 
 ## Results
 
-The figures below were printed by the named bench in the sign-off run of `.ci/run` on a clean clone of commit 4d89b1f, unless the table says otherwise. The core is the extracted layout (capacitance only) in every chain-class bench, and the other blocks are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), with both supplies at the corner's voltage unless a row says otherwise. "Samples" are the fixed-seed mismatch samples of the row. Limits are the specification's, except the project's own rows. The commit after 4d89b1f widened the LO driver's keeper from 4 to 10 um, which the rows below were not rerun for.
+The table gives the figures of the final circuits. "CI" marks a figure printed by the named bench in the sign-off run of `.ci/run` on a clean clone of commit 1f45ef7, with an empty HOME, and "sim" a run of the same bench with `signoff sim` and nominal devices on the same circuits. The core is the extracted layout (capacitance only) in every chain-class bench, and the other blocks are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). "Samples" are the fixed-seed mismatch samples of the row. Limits are the specification's, except the project's own rows.
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | extracted core | 50.31 | 52.63 | 51.67 | at least 32 dB |
-| Worse of HR3 and HR5, 250 MHz LO, nominal devices | `chain` | extracted core | 51.81 | n/a | n/a | at least 32 dB |
-| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | extracted core | -4.445 | -5.104 | -4.708 | at least -6 dBm |
-| Worse of HR3 and HR5, core alone, worst of 6 samples | `core_hr` | extracted core | 50.47 | 51.77 | 49.10 | at least 32 dB |
-| Worse of HR3 and HR5, vdda 1.62 V and vclk 1.98 V, worst of 2 samples | `chain` | extracted core | n/a | 51.34 | 53.66 | at least 32 dB (project rows) |
-| Worse ripple sideband, 50 mV on vclk | `ripple` | extracted core | -61.65 | -54.47 | | at most -40 dBc |
-| Power-down current, both supplies | `powerdown` | extracted core | n/a | n/a | 0.1442 | at most 2 uA |
-| Buffer phase margin | `buffer_loop` | extracted core | 66.23 | 67.00 | 67.86 | at least 45 deg (stretch 60) |
-| Driver phase margin | `driver_loop` | extracted core | 67.46 | 62.53 | 73.30 | at least 45 deg |
-| Bias start-up | `startup` | schematic | 15.07 | 15.57 | 14.62 | at most 80 ns |
+| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | 49.03 | 48.66 | 48.87 (4 of 6 samples) | at least 32 dB |
+| Worse of HR3 and HR5, 250 MHz LO, nominal devices | `chain` | extracted core, sim | 49.73 | n/a | n/a | at least 32 dB |
+| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | -3.61 | -4.97 | -3.45 (4 of 6 samples) | at least -6 dBm |
+| pout into 50 ohm, 250 MHz LO, nominal devices | `chain` | extracted core, sim | -3.47 | n/a | n/a | at least -6 dBm |
+| Active power, nominal devices | `chain` | extracted core, sim | 28.24 | n/a | n/a | at most 30 mW |
+| Active power over the 6 samples | `chain` | extracted core, CI | 26.78 to 30.95 | | | none (the row is at nominal devices) |
+| Worse of HR3 and HR5, core alone, worst of 6 samples | `core_hr` | extracted core, CI | 48.77 | 49.18 | 47.72 | at least 32 dB |
+| Worse of HR3 and HR5, 100 MHz LO, nominal devices | `chain` | extracted core, sim | 49.02 | | | at least 32 dB |
+| Model against transistors, 2 samples | `model` | model and extracted core, sim | 0.06 to 0.40 | n/a | n/a | at most 3 dB |
+| Wake-up to within 1 dB, 100 MHz LO | `wakeup` | extracted core, sim | 110.7 | | | at most 250 ns |
+| Ready after the output settled | `wakeup` | extracted core, sim | 76.1 | | | at least 0 ns (project row) |
+| Sequencer bench, reset test, Verilator | `sequencer` | RTL, sim | 0, 0, 0 | n/a | n/a | 0 |
+| Flow setup and hold slack, slow and fast corners | `flow` | routed sequencer, sim | 5.83, 0.149 ns | n/a | n/a | at least 0 ns |
+| Flow violations | `flow` | routed sequencer, sim | 0 | n/a | n/a | 0 |
 
-"n/a" marks a corner where no row states that figure, and an empty cell a figure that this record does not give. In the same run `chain` at 100 MHz LO read 51.77, 52.80 and 53.04 dB at tt, ss_cold and ff_hot (nominal devices), active power at tt read 29.57 mW, and `pd_entry` read pg 19.7, 12.2 and 23.5 mV above vdda. `lo_recover` read recovered = 0 at ss_cold on that commit, with the 4 um keeper, which the 10 um keeper mends (below). `wakeup` read 115.2 and 141.6 ns at tt and ss_cold (ready 71.5 and 45.3 ns after the output settled, final amplitude within 0.03 dB). The ff_hot wake-up run had not finished when this table was written. Runs made with `signoff sim` on the final LO driver, outside CI, read: `chain` at tt with nominal devices and the 10 um keeper reads HR3 52.3 dB, HR5 61.8 dB, image 68.0 dB, pout -4.33 dBm and 29.81 mW of active power (28.06 mW from vdda, 1.75 mW from vclk), against the 30 mW limit (extracted core). That leaves only 0.19 mW of margin. The extracted LO wires (about 100 fF a phase against the 30 fF estimate) and the coupled pull-up gates added about 1.1 mW to the first cut's 28.7 mW. With the 4 um keeper the same bench read 29.57 mW and 51.8 dB at both 250 and 100 MHz. `chain` at ss_cold with vclk 1.98 V reads 53.6 dB at 250 MHz and 52.0 dB at 100 MHz (extracted core, nominal devices), where the first cut read 41.1 dB (schematic). `chain` at ff_hot with vdda 1.62 V reads 69.2 dB (schematic core). Before the LO driver change, `wakeup` read 110.8, 141.9 and 105.2 ns at tt, ss_cold and ff_hot, with ready 75.9, 45.0 and 81.5 ns after the output settled (schematic core).
+"n/a" marks a corner where no row states that figure, and an empty cell a figure that this record does not give. The sign-off run of `.ci/run` on commit 1f45ef7 had finished `make test` (all pytest cases and the three sequencer figures at 0) and `signoff/core.toml` (SIGNOFF PASS: DRC and LVS clean, `core_hr_db` as above, the planted layout fault caught), and had run `chain` at tt and ss_cold and four of the six ff_hot samples, when this table was written. The figures in the table are read from those runs' records with `scripts/harmonics.py`. Its verdict on `signoff/gosweave.toml`, the 100 MHz, split-supply, ripple, wake-up and model rows and the planted faults of that run are not recorded here. The crossing runs (`doc/crossings.md`) give the other figures with nominal devices: the worse of HR3 and HR5 stays between 48.75 and 55.56 dB and pout between -5.03 and -3.11 dBm over the seven crossings, every phase margin above 60 degrees, and power-down current at most 0.236 uA.
 
-The rejection of the core's own output current shows what the match hides. `core_hr` at tt with nominal devices reads 50.5 dB at rfout but 40.6 dB on the core's current (58.4 and 47.5 dB with the schematic core). The match's shunt capacitor presents about 43 ohm at 3LO against 200 ohm at LO, so rfout reads the core's rejection about 10 dB better. With the first cut of the LO driver and vclk 1.98 V at ss_cold, `core_current` read 29.2 dB on the core's current and 41.0 dB at rfout, and 47.7 and 60.7 dB after the change (schematic core).
+One tt sample drew 30.95 mW, above the specification's 30 mW, where the nominal devices draw 28.24 mW. The row `power_mw` is judged at nominal devices, as the specification states power at typical, but a die at tt can exceed it. This is listed in `signoff/pending`.
+
+The rejection of the core's own output current shows what the driver and the match hide. `core_hr` at tt with nominal devices reads about 49 dB at rfout but 40 dB on the core's current (58.4 and 47.5 dB with the schematic core, before the match went to 120 ohm). With the first cut of the LO driver and vclk 1.98 V at ss_cold, `core_current` read 29.2 dB on the core's current and 41.0 dB at rfout, and 47.7 and 60.7 dB after the change (schematic core).
 
 ![Spectrum at rfout](doc/plots/spectrum_tt.png)
 
 ![Wake-up envelope](doc/plots/wakeup_tt.png)
 
-The spectrum shows the chain at tt. The tones at twice and three times LO + fbb (bins 34 and 51) are harmonics of the wanted tone, which no row reads. The wake-up plot compares the carrier at the load after pd falls with a copy enabled from time zero. The overshoot near 80 ns follows the driver's enable.
+The spectrum shows the chain at tt. The tones at twice and three times LO + fbb (bins 34 and 51) are harmonics of the wanted tone, which no row reads. The wake-up plot compares the carrier at the load after pd falls with a copy enabled from time zero.
 
-One chain run at tt took 268 s of CPU time on one thread with the core's schematic (its ngspice deck timed alone under `/usr/bin/time`, one 64 ns window after 100 ns of settling, 4 ps maximum step). With the extracted core, a chain run at tt took about 8 minutes of wall time under `signoff sim` on a machine with every core busy, and it was not timed alone. Two consecutive windows at tt agreed within 0.19 dB on HR3, HR5 and pout with the schematic core (`chain` at tt with `--at windows=2`). For some chain and ripple runs the operating point is found only by ngspice's transient fallback, which signoff notes.
-
-Noise is not reported yet. ngspice has no periodic noise analysis, so the noise of this clocked circuit will be an estimate from `.noise` when it is added.
+One chain run at tt with the extracted core took 607 s of CPU time on one thread (its ngspice deck timed alone under `/usr/bin/time`, one 64 ns window after 100 ns of settling, 4 ps maximum step, 14 minutes of wall time with the other cores busy). The sign-off configuration runs 18 such runs for the six-sample rows, 7 more for the 100 MHz and split-supply rows, 2 for the model and 3 wake-up runs, so `.ci/run` takes about an hour on 8 cores, against the 30 minutes it aims at. The samples of the project's own rows are already at the two that their cases need, and the locked rows' samples are not thinned.
 
 ## Quick start
 
-You need ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, Python 3 and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). You also need `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Python 3 and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`). You also need `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the chain bench at typical, which prints HR3, HR5, the image, pout and the power:
 
@@ -78,7 +82,7 @@ Run the chain bench at typical, which prints HR3, HR5, the image, pout and the p
 make chain
 ```
 
-Pass the tests (the read-out's and record reader's pytest cases, after a printed sequencer trace in Icarus that checks nothing):
+Pass the tests (the sequencer's self-checking bench in Icarus and Verilator, its reset test, and the pytest cases of the read-out, the record reader and the model):
 
 ```
 make test
@@ -108,8 +112,12 @@ Each bench is a plain ngspice deck in `benches/` and prints its figures as `name
 | `core_hr` | core alone, eight bench LO phases through 60 ohm, stiff baseband, real driver and off-core network (the core's own configuration) | `hr_db` at rfout, `core_hr3_db`, `core_hr5_db`, `core_hr_db` on the core's current |
 | `core_current` | as `core_hr`, but with the real clock buffer, counter and LO drivers | the same figures |
 | `pd_entry` | enables dropped from running into power-down and raised again, 100 MHz LO | `pg_over_mv`, `vg_max_v`, `vdi_wake_ns` |
+| `noise` | `.noise` at the load with the LO held in each of its eight static states, and one res_high_po unit against 4kTR | spot density and band noise per state, `noise_dbm_hz_max` (an estimate) |
+| `sequencer` | self-checking bench and reset test in Icarus, the same bench in Verilator (`scripts/sequencer_check.py`) | `icarus_failures`, `reset_unknowns`, `verilator_failures` |
+| `flow` | the stock OpenROAD flow on sky130_fd_sc_hd, timed at its slow and fast corners with a 5% derate (`scripts/flow.py`, `flow/`) | `setup_slack_ns`, `hold_slack_ns`, `violations` |
+| `model` | its own transistor chain, the edge times and branch conductances read from that same run, and the model's prediction (`model/`) | `hr_error_db`, `model_hr_db`, `chain_hr_db` |
 
-The off-core network of every bench (`benches/offcore.inc`) is a 100 pF DC block, a shunt capacitor and a series inductor with a Q of 10 that transform 50 ohm to about 200 ohm at the carrier. Harmonics are read at rfout, ahead of the match, by a coherent FFT over exactly 16 LO periods (`scripts/harmonics.py`), in bins 17 (LO + fbb), 47 (3LO - fbb), 81 (5LO + fbb) and 15 (the image).
+The off-core network of every bench (`benches/offcore.inc`) is a 100 pF DC block, a shunt capacitor and a series inductor with a Q of 10 that transform 50 ohm to 120 ohm at the carrier (see the datasheet). Harmonics are read at rfout, ahead of the match, by a coherent FFT over exactly 16 LO periods (`scripts/harmonics.py`), in bins 17 (LO + fbb), 47 (3LO - fbb), 81 (5LO + fbb) and 15 (the image).
 
 ## Signal interface
 
@@ -125,7 +133,7 @@ The off-core network of every bench (`benches/offcore.inc`) is a 100 pF DC block
 | ready | output | vdda CMOS | high once the output has settled |
 | rfout | output | 100 to 250 MHz | to the off-core DC block and L-match |
 
-After pd falls, bias_en rises at once, cnt_run follows the synchroniser by two seq_clk cycles, buf_en and drv_en by three, and ready by ten (`make test` prints the trace).
+After pd falls, bias_en rises at once, cnt_run follows the synchroniser by two seq_clk cycles, buf_en and drv_en by three, and ready by ten. Hold pd high while the supplies come up, because pd is the sequencer's only reset.
 
 ## Key parameters
 
@@ -140,10 +148,14 @@ After pd falls, bias_en rises at once, cnt_run follows the synchroniser by two s
 | Temperature | -40 | 27 | 85 | C |
 | seq_clk | | 64 | | MHz |
 | Load after the off-core match | | 50 | | ohm |
-| Match input impedance at the carrier | | 200 | | ohm |
+| Match input impedance at the carrier | | 120 | | ohm |
 
 ## Documents
 
+- `doc/datasheet.md` is the user guide: pins, operating conditions, the off-core network, electrical characteristics over corners and crossings, noise, yield and known weaknesses.
+
+- `doc/yield.md` holds the record of the model's 200-sample mismatch yield (`make yield`), failures included.
+- `model/README.md` gives the model's equations, parameters and the mechanisms it holds.
 - `doc/design_review.rst` holds the review of the plan and of the first cut, each finding with its fix and the run that covers it.
 - `doc/failures.md` holds the design failures met so far, with their causes and fixes.
 - `doc/crossings.md` holds the runs of each block's shortest bench at the crossings of the specification's ranges (`benches/crossings.toml`, which CI does not run).

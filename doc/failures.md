@@ -64,6 +64,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **LO duty of 48.8% at fast devices and 1.62 V.** With the coupled pull-up gate and its 10 um keeper, the phase nets ran at 51.4% duty and the LO nets at 48.7 to 49.0% at ff, 1.62 V, 85 C (`lo_phases` and `lo_recover` at ff_low_hot and ff_vclk_high), against 49.9 to 50.0% at ss_vclk_low. Both `lo_recover` copies then missed the 50 +/- 1% bound. The first stage of every phase buffer, which sets how late a phase falls, was widened from 0.8 um. 1.2 um moved the LO duty by +0.78% and 1.1 um by +0.62%, which centred it over the crossings, but `chain` at tt then read 48.7 dB instead of 50.7 dB. With the LO nets at 50.3 to 50.55% duty, complementary phases overlap, and the overlap conductance on sum_p has the 4LO pattern described above for the split supplies. The width is 1.0 um, which keeps every LO net within 49.18 to 50.44% at every corner and crossing (`lo_recover`), with `chain` at tt reading 49.7 dB. The duty bound and the rejection pull in opposite directions here, because the rejection is best with a small gap between complementary phases (54.4 dB at ff_low_hot, where the duty is near 49.3%).
 
+**Still open: counter correction fails in some mismatch samples.** In the first 200-sample yield run (`make yield`), whose short deck held the counter running from time zero, three samples (seeds 45, 148 and 156) gave no figure, because the counter started from its operating point in the illegal loop 0100, 1010, 1101, 0110, 1011, 0101, 0010, 1001 and stayed there. A copy of the seed-45 deck run for 40 ns (80 clock cycles) at tt never left that loop, so the D3 correction did not act in that sample, while `lo_recover` at nominal devices leaves 0100 within one cycle at every corner and crossing. In use the counter starts from reset in the legal loop, so only an upset or a bad clock start can reach the illegal loop. The yield deck now releases the counter from reset at 1 ns, as the sequencer does, and every sample gives a figure. The correction's timing under mismatch has not been found or mended yet, and `counter_recovery` is judged at nominal devices only.
+
 **Counter recovery row checked less than it stated.** `lo_recover` computed `recovered` before its duty-cycle loop, so the duty never entered the figure, and nothing checked that the counter had started in 0100, so an initial condition that did not take would also have passed. `recovered` is now computed after the duty checks. It requires the start state 0100, every measure found, a legal sequence for at least the last eight cycles and every LO phase within 50 +/- 1% duty. A second copy in the same deck covers the start as it happens in use. Its clock buffer is enabled with no clock and no initial condition, cnt_run rises at 1 ns and the clock starts at 4 ns. That copy prints `late_clock_recovered`, held by the project row `counter_late_clock`. Two patched copies of the deck, run outside the project at tt, read `recovered = 0` as they must. In the first, the third flop's correction was removed, and the counter cycled 4, 10, 13, 6, 11, 5, 2, 9 for all 16 cycles. The second was started in the legal state 1000.
 
 | Corner | recovered | recover_cycles | Duty, illegal start (%) | late_clock_recovered | Duty, late clock (%) |
