@@ -43,14 +43,14 @@ The table gives the figures of the final circuits. "CI" marks a figure printed b
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | 49.03 | 48.66 | 48.87 (4 of 6 samples) | at least 32 dB |
+| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | 49.03 | 48.66 | 48.87 | at least 32 dB |
 | Worse of HR3 and HR5, 250 MHz LO, nominal devices | `chain` | extracted core, sim | 49.73 | n/a | n/a | at least 32 dB |
-| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | -3.61 | -4.97 | -3.45 (4 of 6 samples) | at least -6 dBm |
+| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | -3.61 | -4.97 | -3.45 | at least -6 dBm |
 | pout into 50 ohm, 250 MHz LO, nominal devices | `chain` | extracted core, sim | -3.47 | n/a | n/a | at least -6 dBm |
 | Active power, nominal devices | `chain` | extracted core, sim | 28.24 | n/a | n/a | at most 30 mW |
 | Active power over the 6 samples | `chain` | extracted core, CI | 26.78 to 30.95 | | | none (the row is at nominal devices) |
 | Worse of HR3 and HR5, core alone, worst of 6 samples | `core_hr` | extracted core, CI | 48.77 | 49.18 | 47.72 | at least 32 dB |
-| Worse of HR3 and HR5, 100 MHz LO, nominal devices | `chain` | extracted core, sim | 49.02 | | | at least 32 dB |
+| Worse of HR3 and HR5, 100 MHz LO, nominal devices | `chain` | extracted core, CI | 49.02 | 49.52 | 50.48 | at least 32 dB |
 | Model against transistors, 2 samples | `model` | model and extracted core, sim | 0.06 to 0.40 | n/a | n/a | at most 3 dB |
 | Wake-up to within 1 dB, 100 MHz LO | `wakeup` | extracted core, sim | 110.7 | | | at most 250 ns |
 | Ready after the output settled | `wakeup` | extracted core, sim | 76.1 | | | at least 0 ns (project row) |
@@ -58,7 +58,7 @@ The table gives the figures of the final circuits. "CI" marks a figure printed b
 | Flow setup and hold slack, slow and fast corners | `flow` | routed sequencer, sim | 5.83, 0.149 ns | n/a | n/a | at least 0 ns |
 | Flow violations | `flow` | routed sequencer, sim | 0 | n/a | n/a | 0 |
 
-"n/a" marks a corner where no row states that figure, and an empty cell a figure that this record does not give. The sign-off run of `.ci/run` on commit 1f45ef7 had finished `make test` (all pytest cases and the three sequencer figures at 0) and `signoff/core.toml` (SIGNOFF PASS: DRC and LVS clean, `core_hr_db` as above, the planted layout fault caught), and had run `chain` at tt and ss_cold and four of the six ff_hot samples, when this table was written. The figures in the table are read from those runs' records with `scripts/harmonics.py`. Its verdict on `signoff/gosweave.toml`, the 100 MHz, split-supply, ripple, wake-up and model rows and the planted faults of that run are not recorded here. The crossing runs (`doc/crossings.md`) give the other figures with nominal devices: the worse of HR3 and HR5 stays between 48.75 and 55.56 dB and pout between -5.03 and -3.11 dBm over the seven crossings, every phase margin above 60 degrees, and power-down current at most 0.236 uA.
+"n/a" marks a corner where no row states that figure, and an empty cell a figure that this record does not give. The sign-off run of `.ci/run` on commit 1f45ef7 had finished `make test` (all pytest cases and the three sequencer figures at 0) and `signoff/core.toml` (SIGNOFF PASS: DRC and LVS clean, `core_hr_db` as above, the planted layout fault caught), and had run every `chain` sample and the 100 MHz runs at the three corners, when this table was written. The figures in the table are read from those runs' records with `scripts/harmonics.py`. Its verdict on `signoff/gosweave.toml`, the split-supply, ripple, wake-up and model rows and the planted faults of that run are not recorded here. The crossing runs (`doc/crossings.md`) give the other figures with nominal devices: the worse of HR3 and HR5 stays between 48.75 and 55.56 dB and pout between -5.03 and -3.11 dBm over the seven crossings, every phase margin above 60 degrees, and power-down current at most 0.236 uA.
 
 One tt sample drew 30.95 mW, above the specification's 30 mW, where the nominal devices draw 28.24 mW. The row `power_mw` is judged at nominal devices, as the specification states power at typical, but a die at tt can exceed it. This is listed in `signoff/pending`.
 

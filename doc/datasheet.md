@@ -72,14 +72,14 @@ Every figure names its source and run. "sim" is a run of the named bench with `s
 | Parameter | Conditions | Min | Typ | Max | Unit | Source and run |
 |---|---|---|---|---|---|---|
 | Worse of HR3 and HR5 at rfout | 250 MHz LO, full baseband, nominal devices | 48.75 | 49.73 | 55.56 | dB | extracted, `chain` sim and crossings |
-| Worse of HR3 and HR5 at rfout | tt, ss_cold, six mismatch samples each, and four ff_hot samples | 48.66 | | 54.01 | dB | extracted, `chain` CI |
+| Worse of HR3 and HR5 at rfout | tt, ss_cold and ff_hot, six mismatch samples each | 48.66 | | 54.01 | dB | extracted, `chain` CI |
 | Worse of HR3 and HR5 at rfout | 100 to 250 MHz LO, tt, nominal devices | 47.91 | | 49.73 | dB | extracted, `chain` sim at 100, 150, 200 and 250 MHz |
 | HR5 at rfout | 250 MHz LO, tt, nominal devices | | 58.2 | | dB | extracted, `chain` sim |
 | Worse of HR3 and HR5 on the core's current | tt, bench LO, nominal devices | | 40 | | dB | extracted, `core_hr` sim |
 | Worse of HR3 and HR5 at rfout, core alone | six samples at each corner, bench LO | 47.72 | 48.9 | 49.46 | dB | extracted, `core_hr` CI |
 | Image rejection at rfout | 250 MHz LO, nominal devices | 48.5 | 53.3 | 69.5 | dB | extracted, `chain` sim and crossings |
 | Output power into 50 ohm | 250 MHz LO, full baseband, nominal devices | -5.03 | -3.47 | -3.11 | dBm | extracted, `chain` sim and crossings |
-| Output power into 50 ohm | tt, ss_cold, six mismatch samples each, and four ff_hot samples | -4.97 | | -3.28 | dBm | extracted, `chain` CI |
+| Output power into 50 ohm | tt, ss_cold and ff_hot, six mismatch samples each | -4.97 | | -3.28 | dBm | extracted, `chain` CI |
 | Active power, both supplies | tt, 250 MHz LO, nominal devices | | 28.24 | | mW | extracted, `chain` sim |
 | Active power, both supplies | tt, six mismatch samples | 26.78 | | 30.95 | mW | extracted, `chain` CI |
 | Active power, both supplies | every crossing, nominal devices | 14.2 | | 49.6 | mW | extracted, `chain` crossings |
@@ -96,7 +96,7 @@ Every figure names its source and run. "sim" is a run of the named bench with `s
 | Model against transistors, worse of HR3 and HR5 | tt, two mismatch samples | 0.06 | | 0.40 | dB | model and extracted, `model` sim |
 | Output noise at 250 MHz | tt, static LO states, estimate | | 17.3 | 26.7 | nV/sqrt(Hz) | `.noise` estimate, `noise` sim |
 
-The sign-off run of `.ci/run` on commit 1f45ef7 had not finished `signoff/gosweave.toml` when this table was written, so the last two ff_hot samples are not in the table. The README's results table says what that run had printed.
+The sign-off run of `.ci/run` on commit 1f45ef7 had not finished `signoff/gosweave.toml` when this table was written, but every `chain` sample had run. The README's results table says what that run had printed.
 
 ## Noise
 
