@@ -13,7 +13,7 @@ vclk vclk 0 {vclk}
 
 * Top of the input range, I pair at 0.50 and 0.20 V
 xbias_t vdda ib_drv_t ib_ip_t ib_in_t ib_qp_t ib_qn_t vdda 0 bias
-xdrvload_t ib_drv_t ib_drv_t vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvload_t ib_drv_t ib_drv_t vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdac_ip_t bbi_p_t dac level=0.50
 xdac_in_t bbi_n_t dac level=0.20
 xdac_qp_t bbq_p_t dac level=0.35
@@ -38,7 +38,7 @@ csum_n_t sum_n_t 0 10p
 
 * Middle of the input range, all inputs at 0.35 V
 xbias_m vdda ib_drv_m ib_ip_m ib_in_m ib_qp_m ib_qn_m vdda 0 bias
-xdrvload_m ib_drv_m ib_drv_m vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvload_m ib_drv_m ib_drv_m vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdac_ip_m bbi_p_m dac level=0.35
 xdac_in_m bbi_n_m dac level=0.35
 xdac_qp_m bbq_p_m dac level=0.35

@@ -18,7 +18,7 @@ xdac_qn bbq_n dac level=0.35 peak=0.15 freq={fbb} phase=180
 
 * Bias, buffers and core with the LO held on lo0 to lo3
 xbias vdda ib_drv ib_ip ib_in ib_qp ib_qn vdda 0 bias
-xdrvload ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrvload ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xbuf_ip bbi_p bb_ip bb_ip vdda_i ib_ip vdda_i 0 bbbuf
 xbuf_in bbi_n bb_in bb_in vdda_i ib_in vdda_i 0 bbbuf
 xbuf_qp bbq_p bb_qp bb_qp vdda ib_qp vdda 0 bbbuf

@@ -1,4 +1,4 @@
-Eight-phase LO path, recovery from an illegal counter state and from a late clock
+Eight-phase LO path, recovery from an illegal counter state, at speed, and from a late clock
 .param flo=250e6
 .param cycles=16
 .param duty_tolerance=1
@@ -7,6 +7,9 @@ Eight-phase LO path, recovery from an illegal counter state and from a late cloc
 .param start_illegal=2n
 
 * Copy late: clock buffer enabled from the start with no clock, cnt_run at 1 ns, clock from 4 ns
+
+* Copy atspeed: clock from 2 ns, counter started in 1001, whose successor is 0100, so the
+* third flop's correction must act within one running clock cycle
 .param run_late=1n
 .param start_late=4n
 
@@ -72,6 +75,8 @@ xclock_illegal clk_p_illegal clk_n_illegal clock_source freq={8*flo} delay={star
 xillegal clk_p_illegal clk_n_illegal en en vdda vclk lo_path
 xclock_late clk_p_late clk_n_late clock_source freq={8*flo} delay={start_late}
 xlate clk_p_late clk_n_late en run_late vdda vclk lo_path
+xclock_atspeed clk_p_atspeed clk_n_atspeed clock_source freq={8*flo} delay={start_illegal}
+xatspeed clk_p_atspeed clk_n_atspeed en en vdda vclk lo_path
 
 * Start the illegal copy in Q1..Q4 = 0100, with its clock buffer resting low
 .ic v(xillegal.xcounter.xff1.q_z)={vdd} v(xillegal.xcounter.xff1.b_z)=0 v(xillegal.xcounter.q1)=0 v(xillegal.xcounter.qb1)={vdd}
@@ -80,23 +85,31 @@ xlate clk_p_late clk_n_late en run_late vdda vclk lo_path
 .ic v(xillegal.xcounter.xff4.q_z)={vdd} v(xillegal.xcounter.xff4.b_z)=0 v(xillegal.xcounter.q4)=0 v(xillegal.xcounter.qb4)={vdd}
 .ic v(xillegal.xclkbuf.c_p)=0 v(xillegal.xclkbuf.c_n)={vdd}
 
+* Start the at-speed copy in Q1..Q4 = 1001, with its clock buffer resting low
+.ic v(xatspeed.xcounter.xff1.q_z)=0 v(xatspeed.xcounter.xff1.b_z)={vdd} v(xatspeed.xcounter.q1)={vdd} v(xatspeed.xcounter.qb1)=0
+.ic v(xatspeed.xcounter.xff2.q_z)={vdd} v(xatspeed.xcounter.xff2.b_z)=0 v(xatspeed.xcounter.q2)=0 v(xatspeed.xcounter.qb2)={vdd}
+.ic v(xatspeed.xcounter.xff3.q_z)={vdd} v(xatspeed.xcounter.xff3.b_z)=0 v(xatspeed.xcounter.q3)=0 v(xatspeed.xcounter.qb3)={vdd}
+.ic v(xatspeed.xcounter.xff4.q_z)=0 v(xatspeed.xcounter.xff4.b_z)={vdd} v(xatspeed.xcounter.q4)={vdd} v(xatspeed.xcounter.qb4)=0
+.ic v(xatspeed.xclkbuf.c_p)=0 v(xatspeed.xclkbuf.c_n)={vdd}
+
 * Record values for .control
 vflo flo_probe 0 {flo}
 vcy cycles_probe 0 {cycles}
 vtol tolerance_probe 0 {duty_tolerance}
 vts_illegal start_illegal_probe 0 {start_illegal}
 vts_late start_late_probe 0 {start_late}
+vts_atspeed start_atspeed_probe 0 {start_illegal}
 
 .tran 1p {max(start_illegal, start_late) + cycles/(8*flo) + 3/flo} 0 2p
 
 .control
 set num_threads=1
-foreach copy illegal late
+foreach copy illegal late atspeed
   save v(x{$copy}.ck) v(x{$copy}.xcounter.q1) v(x{$copy}.xcounter.q2) v(x{$copy}.xcounter.q3) v(x{$copy}.xcounter.q4)
   save v(x{$copy}.lo0) v(x{$copy}.lo1) v(x{$copy}.lo2) v(x{$copy}.lo3)
   save v(x{$copy}.lo4) v(x{$copy}.lo5) v(x{$copy}.lo6) v(x{$copy}.lo7)
 end
-save v(vdda) v(vclk) v(flo_probe) v(cycles_probe) v(tolerance_probe) v(start_illegal_probe) v(start_late_probe)
+save v(vdda) v(vclk) v(flo_probe) v(cycles_probe) v(tolerance_probe) v(start_illegal_probe) v(start_late_probe) v(start_atspeed_probe)
 run
 
 let flo = v(flo_probe)[0]
@@ -129,13 +142,13 @@ let next[7] = 3
 let next[3] = 1
 let next[1] = 0
 
-let start_states = vector(2)
-let recover_counts = vector(2)
-let duty_lows = vector(2)
-let duty_highs = vector(2)
-let measure_counts = vector(2)
+let start_states = vector(3)
+let recover_counts = vector(3)
+let duty_lows = vector(3)
+let duty_highs = vector(3)
+let measure_counts = vector(3)
 let copy_index = 0
-foreach copy illegal late
+foreach copy illegal late atspeed
   echo "copy $copy"
   let tstart = v(start_{$copy}_probe)[0]
   let failures = 0
@@ -245,6 +258,14 @@ let late_clock_duty_min = duty_lows[1]
 let late_clock_duty_max = duty_highs[1]
 let late_clock_measure_failures = measure_counts[1]
 let late_clock_recovered = legal_run[1]
+* The at-speed copy must start in 1001, reach 0100 on the first edge and be legal from
+* the second edge on, so the correction took on its first chance.
+let at_speed_start_state = start_states[2]
+let at_speed_recover_cycles = recover_counts[2]
+let at_speed_duty_min = duty_lows[2]
+let at_speed_duty_max = duty_highs[2]
+let at_speed_measure_failures = measure_counts[2]
+let at_speed_recovered = legal_run[2] and (at_speed_start_state = 9) and (at_speed_recover_cycles le 2)
 echo "duty_tolerance = $&tolerance"
 echo "start_state = $&start_state"
 echo "recover_cycles = $&recover_cycles"
@@ -258,5 +279,11 @@ echo "late_clock_duty_min = $&late_clock_duty_min"
 echo "late_clock_duty_max = $&late_clock_duty_max"
 echo "late_clock_measure_failures = $&late_clock_measure_failures"
 echo "late_clock_recovered = $&late_clock_recovered"
+echo "at_speed_start_state = $&at_speed_start_state"
+echo "at_speed_recover_cycles = $&at_speed_recover_cycles"
+echo "at_speed_duty_min = $&at_speed_duty_min"
+echo "at_speed_duty_max = $&at_speed_duty_max"
+echo "at_speed_measure_failures = $&at_speed_measure_failures"
+echo "at_speed_recovered = $&at_speed_recovered"
 .endc
 .end

@@ -12,13 +12,13 @@ ren en_src en 1k
 xdut en ib_drv ib_bip ib_bin ib_bqp ib_bqn vdda vss_dut bias
 vss_dut vss_dut 0 0
 
-* client diodes: the driver's lvt 4/1 and the buffers' lvt 20/1
+* client diodes: lvt 16/1 for the driver's four units and lvt 20/1 for the buffers
 vm_drv cd_drv ib_drv 0
 vm_bip cd_bip ib_bip 0
 vm_bin cd_bin ib_bin 0
 vm_bqp cd_bqp ib_bqp 0
 vm_bqn cd_bqn ib_bqn 0
-xcd_drv cd_drv cd_drv vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd_drv cd_drv cd_drv vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcd_bip cd_bip cd_bip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcd_bin cd_bin cd_bin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcd_bqp cd_bqp cd_bqp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -27,7 +27,7 @@ xcd_bqn cd_bqn cd_bqn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5
 * reference instance, enabled from the start and steered into the running state
 xref vdda_ref rb_drv rb_bip rb_bin rb_bqp rb_bqn vdda_ref 0 bias
 vmr_bip rd_bip rb_bip 0
-xrd_drv rb_drv rb_drv vdda_ref vdda_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd_drv rb_drv rb_drv vdda_ref vdda_ref sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrd_bip rd_bip rd_bip vdda_ref vdda_ref sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrd_bin rb_bin rb_bin vdda_ref vdda_ref sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrd_bqp rb_bqp rb_bqp vdda_ref vdda_ref sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -38,7 +38,7 @@ xrd_bqn rb_bqn rb_bqn vdda_ref vdda_ref sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=
 vramp vdda_ramp 0 pwl(0 0 20n 0 120n {vdd})
 xramp vdda_ramp ra_drv ra_bip ra_bin ra_bqp ra_bqn vdda_ramp 0 bias
 vma_bip ad_bip ra_bip 0
-xad_drv ra_drv ra_drv vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xad_drv ra_drv ra_drv vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xad_bip ad_bip ad_bip vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xad_bin ra_bin ra_bin vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xad_bqp ra_bqp ra_bqp vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -5,15 +5,15 @@
 * Bias diode and enable
 * At ss_cold the inverter needs about 1.57 V, so the header sits in triode and the
 * inverter's own threshold sets the current, with about 59 mV across the header. At tt
-* and ff_hot the header saturates at about 0.2 V and mirrors roughly 450 : 1 rather than
-* 780 : 1, for 9.0 mA at tt. 900 fingers drew 9.8 mA there and left the macro 0.15 mW
-* under the specification's 30 mW, for 0.13 dB more output power.
-xdiode pg pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 um: one header finger
-xpass pg en ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: under 20 mV at 20 uA
+* and ff_hot the header saturates at about 0.2 V and mirrors its four-finger diode roughly
+* 110 : 1 rather than 195 : 1, for 8.8 mA at tt. 900 fingers drew 9.8 mA there and left
+* the macro 0.15 mW under the specification's 30 mW, for 0.13 dB more output power.
+xdiode pg pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32 ; 4 x 5 um: four header fingers at 80 uA; one finger at 20 uA let the header current spread 6% under mismatch
+xpass pg en ib vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um: under 20 mV at 80 uA
 xrelease pg en vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40 um: holds pg within 25 mV of vdda while enb recharges
 
 * Wake-up kick on the header gate
-* The 20 uA from the bias alone would take about 300 ns to pull the header gate down
+* The 80 uA from the bias alone would take about 75 ns to pull the header gate down
 * by 1 V, so the falling enable complement couples pg most of the way at once. The
 * diode pulls it back from any overshoot within a few ns.
 * Only the falling edge of enb is fast. A fast rising edge at power-down entry pushed

@@ -16,19 +16,21 @@ xff4 q3 ck rst q4 qb4 vdda vss tspc_dff
 * The flop's own reset gating then gives D3 = Q2 and (Q1 or Q3), which equals Q2 in
 * every legal state and sends the illegal loop back to 1000. The correction is kept
 * off the Q2 to D3 path, which has no time to spare at 2 GHz, and Q1 or Q3 only move
-* while Q2 is low, when the reset changes nothing.
-xr3_na rst3 q1 r3_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, off the timing path
-xr3_nb rst3 q3 r3_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum
+* while Q2 is low, when the reset changes nothing. In the illegal loop Q1 falls, with Q3
+* low or falling, on the edge into 0100 or 0101, so rst3 and the flop's rstb must settle
+* within that cycle, before the next rising ck edge.
+xr3_na rst3 q1 r3_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: pulls rst3 low within the cycle in which Q1 rises
+xr3_nb rst3 q3 r3_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: matches xr3_na
 xr3_nc r3_m run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum
-xr3_pa r3_s q1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, hvt
-xr3_pb rst3 q3 r3_s vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, hvt
+xr3_pa r3_s q1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: regular vt, two in series lift rst3 within 100 ps of Q1 falling at ss_cold; 0.42 um hvt took 240 ps at tt and missed the edge under mismatch. On with no voltage across it in power-down
+xr3_pb rst3 q3 r3_s vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: regular vt, matches xr3_pa
 xr3_pc rst3 run vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, hvt
 
 * Dummy loads
 * Outputs without a real flop data input get a copy of one, first stages included,
 * so that every output sees the same gate load and the same Miller swing. Plain gate
 * copies left about 5 ps of skew at ss_cold. The reset gate of the third flop is
-* minimum size and is copied with plain gates.
+* copied with plain gates of its size, their channels tied to their sources.
 xdn_q4_n1 dn_q4 q4 dns_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: copy of a flop input
 xdn_q4_n2 dns_q4 vdda vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: copy
 xdn_q4_p1 dn_q4 q4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1.5 um: copy
@@ -85,18 +87,18 @@ xdb_qb3_pd dbs_qb3 dn_qb3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=
 xdb_qb3_pc dbx_qb3 ck dbs_qb3 vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5 um: copy
 xdb_qb3_nd dbx_qb3 dn_qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 ; 0.75 um: copy
 xdb_qb3_cx vss dbx_qb3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5 um: gate load of the two stages that b_x drives
-xdr_q2_n dr_q2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy of a reset-gate input
-xdr_q2_p dr_q2 q2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy
-xdr_q4_n dr_q4 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy of a reset-gate input
-xdr_q4_p dr_q4 q4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy
-xdr_qb1_n dr_qb1 qb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy of a reset-gate input
-xdr_qb1_p dr_qb1 qb1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy
-xdr_qb2_n dr_qb2 qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy of a reset-gate input
-xdr_qb2_p dr_qb2 qb2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy
-xdr_qb3_n dr_qb3 qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy of a reset-gate input
-xdr_qb3_p dr_qb3 qb3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy
-xdr_qb4_n dr_qb4 qb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy of a reset-gate input
-xdr_qb4_p dr_qb4 qb4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: copy
+xdr_q2_n vss q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
+xdr_q2_p vdda q2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
+xdr_q4_n vss q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
+xdr_q4_p vdda q4 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
+xdr_qb1_n vss qb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
+xdr_qb1_p vdda qb1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
+xdr_qb2_n vss qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
+xdr_qb2_p vdda qb2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
+xdr_qb3_n vss qb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
+xdr_qb3_p vdda qb3 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
+xdr_qb4_n vss qb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
+xdr_qb4_p vdda qb4 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
 
 * Phase buffers, each phase from the opposite flop output
 * Three stages keep the flop outputs light, which the 2 GHz loop at ss_cold needs.

@@ -11,7 +11,7 @@
 * node would glitch the held-high output on every rising clock edge.
 
 * Reset inverse
-xrb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, static
+xrb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: takes rstb low within 40 ps of rst at ss_cold, which the third flop's correction needs inside one 2 GHz cycle
 xrb_p rstb rst vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: five small gates, static
 
 * Complement input with reset, nd = not (d and rstb)

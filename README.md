@@ -24,7 +24,7 @@ pd, seq_clk -> sequencer -> bias_en, cnt_run, buf_en, drv_en, ready;    bias -> 
 | Baseband buffer | `spice/bbbuf.spice` | lvt PMOS input, folded cascode, floating class-AB output, unity-gain follower |
 | Core | `spice/core.spice`, `layout/core.tcl` | 136 lvt switch units, 24 gate dummies and 68 res_high_po units of about 6.3 kohm, drawn in common-centroid form from the kit's generators |
 | Output driver | `spice/driver.spice` | Cc into an lvt inverter with Rf, supply current from an hvt header mirrored from the bias, decoupled supply, Cd = Cc on sum_n |
-| Bias | `spice/bias.spice` | beta multiplier with an always-armed start-up, one 20 uA sink per client |
+| Bias | `spice/bias.spice` | beta multiplier with an always-armed start-up, a 20 uA sink to each buffer and four to the driver |
 | Sequencer | `rtl/sequencer.sv` | bias at once, then a two-flop synchroniser and a thermometer of enables, synthesised to sky130_fd_sc_hd |
 | Analog top | `spice/upconverter.spice` | every analog block, with the enables as pins and estimated wire loads |
 | Macro | `spice/gosweave.spice` | the upconverter and the sequencer's gate netlist |
