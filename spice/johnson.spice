@@ -22,15 +22,17 @@ xff4 q3 ck rst q4 qb4 vdda vss tspc_dff
 xr3_na rst3 q1 r3_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: pulls rst3 low within the cycle in which Q1 rises
 xr3_nb rst3 q3 r3_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: matches xr3_na
 xr3_nc r3_m run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum
-xr3_pa r3_s q1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: regular vt, two in series lift rst3 within 100 ps of Q1 falling at ss_cold; 0.42 um hvt took 240 ps at tt and missed the edge under mismatch. On with no voltage across it in power-down
-xr3_pb rst3 q3 r3_s vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: regular vt, matches xr3_pa
+xr3_pa1 r3_s1 q1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: regular vt. Two branches of two 2 um devices in series lift rst3 within 100 ps of Q1 falling at ss_cold, where 0.42 um hvt took 240 ps at tt and missed the edge under mismatch. On with no voltage across them in power-down
+xr3_pb1 rst3 q3 r3_s1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: inner device of the first branch
+xr3_pb2 r3_s2 q3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: the second branch puts Q3 outside and Q1 inside, so both inputs see the same load; one branch with Q1 outside left flops 1 and 2 about 5 ps later than flops 3 and 4
+xr3_pa2 rst3 q1 r3_s2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: inner device of the second branch
 xr3_pc rst3 run vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, hvt
 
 * Dummy loads
 * Outputs without a real flop data input get a copy of one, first stages included,
 * so that every output sees the same gate load and the same Miller swing. Plain gate
 * copies left about 5 ps of skew at ss_cold. The reset gate of the third flop is
-* copied with plain gates of its size, their channels tied to their sources.
+* copied below.
 xdn_q4_n1 dn_q4 q4 dns_q4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: copy of a flop input
 xdn_q4_n2 dns_q4 vdda vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: copy
 xdn_q4_p1 dn_q4 q4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1.5 um: copy
@@ -87,18 +89,48 @@ xdb_qb3_pd dbs_qb3 dn_qb3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=
 xdb_qb3_pc dbx_qb3 ck dbs_qb3 vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5 um: copy
 xdb_qb3_nd dbx_qb3 dn_qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 ; 0.75 um: copy
 xdb_qb3_cx vss dbx_qb3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5 um: gate load of the two stages that b_x drives
-xdr_q2_n vss q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
-xdr_q2_p vdda q2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
-xdr_q4_n vss q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
-xdr_q4_p vdda q4 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
-xdr_qb1_n vss qb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
-xdr_qb1_p vdda qb1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
-xdr_qb2_n vss qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
-xdr_qb2_p vdda qb2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
-xdr_qb3_n vss qb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
-xdr_qb3_p vdda qb3 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
-xdr_qb4_n vss qb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: gate copy of a reset-gate input, channel tied to vss
-xdr_qb4_p vdda qb4 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gate copy, channel tied to vdda so that it cannot leak in power-down
+
+* Copies of the third flop's reset gate and of the load on rst3
+* The real gate takes Q1 on its outer and Q3 on its inner inputs. Three copies take Q2 and Q4,
+* Q1b and Q3b, and Q2b and Q4b, so every flop output drives one input of one such gate,
+* whose output swings as rst3 does. Gate copies with their channels tied to their
+* sources left up to 5.8 ps of rising-edge skew, because only Q1 and Q3 saw a Miller swing.
+xc1_na c1 q2 c1_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xr3_na
+xc1_nb c1 q4 c1_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xr3_nb
+xc1_nc c1_m run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: as xr3_nc
+xc1_pa1 c1_s1 q2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pa1
+xc1_pb1 c1 q4 c1_s1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pb1
+xc1_pb2 c1_s2 q4 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pb2
+xc1_pa2 c1 q2 c1_s2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pa2
+xc1_pc c1 run vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: as xr3_pc
+xc1_ln c1_b c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: copy of the flop's rstb inverter
+xc1_lp c1_b c1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: copy
+xc1_lr vss c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: gate copy of the flop's b_z reset device
+cw_c1 c1 vss 2f
+xc2_na c2 qb1 c2_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xr3_na
+xc2_nb c2 qb3 c2_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xr3_nb
+xc2_nc c2_m run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: as xr3_nc
+xc2_pa1 c2_s1 qb1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pa1
+xc2_pb1 c2 qb3 c2_s1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pb1
+xc2_pb2 c2_s2 qb3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pb2
+xc2_pa2 c2 qb1 c2_s2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pa2
+xc2_pc c2 run vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: as xr3_pc
+xc2_ln c2_b c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: copy of the flop's rstb inverter
+xc2_lp c2_b c2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: copy
+xc2_lr vss c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: gate copy of the flop's b_z reset device
+cw_c2 c2 vss 2f
+xc3_na c3 qb2 c3_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xr3_na
+xc3_nb c3 qb4 c3_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xr3_nb
+xc3_nc c3_m run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: as xr3_nc
+xc3_pa1 c3_s1 qb2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pa1
+xc3_pb1 c3 qb4 c3_s1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pb1
+xc3_pb2 c3_s2 qb4 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pb2
+xc3_pa2 c3 qb2 c3_s2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: as xr3_pa2
+xc3_pc c3 run vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: as xr3_pc
+xc3_ln c3_b c3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: copy of the flop's rstb inverter
+xc3_lp c3_b c3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: copy
+xc3_lr vss c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: gate copy of the flop's b_z reset device
+cw_c3 c3 vss 2f
 
 * Phase buffers, each phase from the opposite flop output
 * Three stages keep the flop outputs light, which the 2 GHz loop at ss_cold needs.
