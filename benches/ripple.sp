@@ -9,10 +9,10 @@ gosweave clock-supply ripple, DC baseband
 .include benches/offcore.inc
 .include benches/sources.inc
 
-* Operating point: 1 Tohm from every node to ground lets gmin stepping converge. Without
-* it ngspice fell back to a transient operating point in about half the runs, which at
-* ss with vdda 1.62 V and vclk 1.98 V left sum_p at 0.79 V and the output's DC still
-* 0.13 V high after 100 ns (HR3 36.4 dB). The shunt draws under 2 pA a node.
+* Operating point: 1 Tohm from every node to ground helps gmin stepping converge. A
+* transient operating point at ss with vdda 1.62 V and vclk 1.98 V left sum_p at 0.79 V
+* and the output's DC still 0.13 V high after 100 ns (HR3 36.4 dB). Many runs still fall
+* back to it. The shunt draws under 2 pA a node.
 .option rshunt=1e12
 
 * Supplies, with the ripple on vclk through 1 ohm

@@ -31,46 +31,58 @@ pd, seq_clk -> sequencer -> bias_en, cnt_run, buf_en, drv_en, ready;    bias -> 
 
 ## Status
 
-The whole chain is transistors and the core is drawn. Every chain-class bench simulates the extracted core (capacitance only), and the core has its own sign-off configuration (`signoff/core.toml`) with DRC, LVS and the row `core_hr_db` on the extracted netlist. The sequencer has a self-checking bench in Icarus and Verilator, a reset test and a run through the stock OpenROAD flow. The model (`model/`) takes each LO edge and each branch conductance from the very run it is compared with, holds the overlap of complementary phases and the charge on the drawn branch nodes, and agrees with the transistors within 0.4 dB at tt. The noise is an estimate from `.noise`, and `make yield` runs the model over 200 mismatch samples at tt, whose worst reads 47.7 dB (`doc/yield.md`). Every row that is not met, and every part that is not built, is listed in `signoff/pending`, which CI prints.
+The whole chain is transistors and the core is drawn. Every chain-class bench simulates the extracted core (capacitance only), and the core has its own sign-off configuration (`signoff/core.toml`) with DRC, LVS and the row `core_hr_db` on the extracted netlist. The sequencer has a self-checking bench in Icarus and Verilator, a reset test and a run through the stock OpenROAD flow. The model (`model/`) takes each LO edge and each branch conductance from the very run it is compared with, holds the overlap of complementary phases and the charge on the drawn branch nodes, and agrees with the transistors within 0.93 dB at tt. The noise is an estimate from `.noise`, and `make yield` runs the model over 200 mismatch samples at tt (`doc/yield.md`, recorded on the circuits of commit 548762e, before the last changes to the counter and the bias mirrors, and not yet repeated). Every row that is not met, and every part that is not built, would be listed in `signoff/pending`, which CI prints. The list is empty: every row of the specification and every project row is met in the sign-off run below.
 
-Each block's shortest bench has been run once at the crossings of the specification's ranges on the final circuits (`doc/crossings.md`). Every row holds there. The switch share of a branch reads 6.2 to 6.6% against the architecture's 6% budget at three crossings with vclk at 1.62 V and the resistors at their low corner, and no row reads it.
+Each block's shortest bench has been run once at the crossings of the specification's ranges (`doc/crossings.md`), on the final circuits except for the ripple, switch-share and buffer-distortion figures that the table there marks. Every row holds there. The switch share of a branch reads 6.2 to 6.6% against the architecture's 6% budget at three crossings with vclk at 1.62 V and the resistors at their low corner, and no row reads it.
 
 The drawn core still costs rejection. `core_hr` at tt reads about 49 dB at rfout and 40 dB on the core's own current, against 58.4 and 47.5 dB for the schematic (nominal devices). The charge on the branch wires, which are switched between sum_p and sum_n, sets the difference (`doc/failures.md`, Core layout). The datasheet (`doc/datasheet.md`) lists the figures over corners and crossings, and the weaknesses a user would meet.
 
 ## Results
 
-The table gives the figures of the final circuits. "CI" marks a figure printed by the named bench in the sign-off run of `.ci/run` on a clean clone of commit 1f45ef7, with an empty HOME, and "sim" a run of the same bench with `signoff sim` and nominal devices on the same circuits. The core is the extracted layout (capacitance only) in every chain-class bench, and the other blocks are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). "Samples" are the fixed-seed mismatch samples of the row. Limits are the specification's, except the project's own rows.
+The table gives the figures of the final circuits. "CI" marks a figure printed by the named bench in the sign-off run of `.ci/run` on a clean clone of commit ef1dba8, with an empty HOME, and "sim" a run of the same bench with `signoff sim` and nominal devices on the same circuits. The core is the extracted layout (capacitance only) in every chain-class bench, and the other blocks are schematics with estimated wire loads and junction areas. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). "Samples" are the fixed-seed mismatch samples of the row. Limits are the specification's, except the project's own rows.
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | 49.03 | 48.66 | 48.87 | at least 32 dB |
-| Worse of HR3 and HR5, 250 MHz LO, nominal devices | `chain` | extracted core, sim | 49.73 | n/a | n/a | at least 32 dB |
-| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | -3.61 | -4.97 | -3.45 | at least -6 dBm |
-| pout into 50 ohm, 250 MHz LO, nominal devices | `chain` | extracted core, sim | -3.47 | n/a | n/a | at least -6 dBm |
-| Active power, nominal devices | `chain` | extracted core, sim | 28.24 | n/a | n/a | at most 30 mW |
-| Active power over the 6 samples | `chain` | extracted core, CI | 26.78 to 30.95 | | | none (the row is at nominal devices) |
-| Worse of HR3 and HR5, core alone, worst of 6 samples | `core_hr` | extracted core, CI | 48.77 | 49.18 | 47.72 | at least 32 dB |
-| Worse of HR3 and HR5, 100 MHz LO, nominal devices | `chain` | extracted core, CI | 49.02 | 49.52 | 50.48 | at least 32 dB |
-| Model against transistors, 2 samples | `model` | model and extracted core, sim | 0.06 to 0.40 | n/a | n/a | at most 3 dB |
-| Wake-up to within 1 dB, 100 MHz LO | `wakeup` | extracted core, sim | 110.7 | | | at most 250 ns |
-| Ready after the output settled | `wakeup` | extracted core, sim | 76.1 | | | at least 0 ns (project row) |
-| Sequencer bench, reset test, Verilator | `sequencer` | RTL, sim | 0, 0, 0 | n/a | n/a | 0 |
-| Flow setup and hold slack, slow and fast corners | `flow` | routed sequencer, sim | 5.83, 0.149 ns | n/a | n/a | at least 0 ns |
-| Flow violations | `flow` | routed sequencer, sim | 0 | n/a | n/a | 0 |
+| Worse of HR3 and HR5, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | 48.53 | 51.64 | 49.19 | at least 32 dB |
+| Worse of HR3 and HR5, 250 MHz LO, nominal devices | `chain` | extracted core, CI | 50.78 | n/a | n/a | at least 32 dB |
+| Worse of HR3 and HR5, 100 MHz LO, nominal devices | `chain` | extracted core, CI | 49.55 | 50.95 | 50.58 | at least 32 dB |
+| Worse of HR3 and HR5, vclk 1.98 V over vdda 1.62 V, 2 samples | `chain` | extracted core, CI | n/a | 51.00 | n/a | at least 32 dB (project row) |
+| Worse of HR3 and HR5, vdda 1.62 V under vclk 1.98 V, 2 samples | `chain` | extracted core, CI | n/a | n/a | 51.22 | at least 32 dB (project row) |
+| Worse of HR3 and HR5, core alone, worst of 6 samples | `core_hr` | extracted core, CI | 48.78 | 49.19 | 47.73 | at least 32 dB |
+| Worse of HR3 and HR5 on the core's own current, 6 samples | `core_hr` | extracted core, CI | 39.97 to 40.07 | 39.39 to 39.53 | 39.57 to 39.72 | none |
+| pout into 50 ohm, 250 MHz LO, worst of 6 samples | `chain` | extracted core, CI | -3.58 | -4.86 | -3.45 | at least -6 dBm |
+| pout into 50 ohm, 250 MHz LO, nominal devices | `chain` | extracted core, CI | -3.53 | n/a | n/a | at least -6 dBm |
+| Active power, nominal devices | `chain` | extracted core, CI | 27.88 | n/a | n/a | at most 30 mW |
+| Active power over the 6 samples | `chain` | extracted core, CI | 27.60 to 29.43 | n/a | n/a | at most 30 mW (project row) |
+| Worse ripple sideband, nominal devices | `ripple` | extracted core, CI | -48.97 | -56.67 | -63.38 | at most -40 dBc |
+| Wake-up to within 1 dB, 100 MHz LO | `wakeup` | extracted core, CI | 113.4 | 128.5 | 104.7 | at most 250 ns |
+| Ready after the output settled | `wakeup` | extracted core, CI | 73.4 | 58.4 | 82.0 | at least 0 ns (project row) |
+| Power-down current, both supplies | `powerdown` | schematic, CI | n/a | n/a | 0.136 | at most 2 uA |
+| Bias start-up | `startup` | schematic, CI | 34.4 | 33.1 | 34.8 | at most 80 ns |
+| Driver and buffer loop phase margins | `driver_loop`, `buffer_loop` | schematic, CI | 64.6, 66.4 | 60.1, 67.0 | 70.3, 68.0 | at least 45 deg |
+| Counter recovered from 0100, at speed from 1001, after a late clock | `lo_recover` | schematic, CI | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 (project rows) |
+| Model against transistors, 2 samples | `model` | model and extracted core, CI | 0.14, 0.93 | n/a | n/a | at most 3 dB |
+| Sequencer bench, reset test, Verilator | `sequencer` | RTL, CI | 0, 0, 0 | n/a | n/a | 0 |
+| Flow setup and hold slack, slow and fast corners | `flow` | routed sequencer, CI | 5.83, 0.149 ns | n/a | n/a | at least 0 ns |
+| Flow violations | `flow` | routed sequencer, CI | 0 | n/a | n/a | 0 |
 
-"n/a" marks a corner where no row states that figure, and an empty cell a figure that this record does not give. The sign-off run of `.ci/run` on commit 1f45ef7 had finished `make test` (all pytest cases and the three sequencer figures at 0) and `signoff/core.toml` (SIGNOFF PASS: DRC and LVS clean, `core_hr_db` as above, the planted layout fault caught), and had run every `chain` sample and the 100 MHz runs at the three corners, when this table was written. The figures in the table are read from those runs' records with `scripts/harmonics.py`. Its verdict on `signoff/gosweave.toml`, the split-supply, ripple, wake-up and model rows and the planted faults of that run are not recorded here. The crossing runs (`doc/crossings.md`) give the other figures with nominal devices: the worse of HR3 and HR5 stays between 48.75 and 55.56 dB and pout between -5.03 and -3.11 dBm over the seven crossings, every phase margin above 60 degrees, and power-down current at most 0.236 uA.
+"n/a" marks a corner where no row states that figure. The sign-off run of `.ci/run` on commit ef1dba8 passed `make test` (70 pytest cases, and 0 for each of the three sequencer figures), ended `signoff/core.toml` in SIGNOFF PASS (DRC and LVS clean, `core_hr_db` as above, the planted layout fault caught) and ended `signoff/gosweave.toml` in SIGNOFF PASS (27 of 27 row checks, the three planted faults caught), with `signoff/pending` empty. Every figure in the table is read from that run's records.
 
-One tt sample drew 30.95 mW, above the specification's 30 mW, where the nominal devices draw 28.24 mW. The row `power_mw` is judged at nominal devices, as the specification states power at typical, but a die at tt can exceed it. This is listed in `signoff/pending`.
+The crossing runs (`doc/crossings.md`) give the other figures with nominal devices: the worse of HR3 and HR5 stays between 48.85 and 55.24 dB and pout between -5.11 and -3.13 dBm over the seven crossings, every phase margin is at least 60 degrees, and power-down current is at most 0.232 uA.
 
-The rejection of the core's own output current shows what the driver and the match hide. `core_hr` at tt with nominal devices reads about 49 dB at rfout but 40 dB on the core's current (58.4 and 47.5 dB with the schematic core, before the match went to 120 ohm). With the first cut of the LO driver and vclk 1.98 V at ss_cold, `core_current` read 29.2 dB on the core's current and 41.0 dB at rfout, and 47.7 and 60.7 dB after the change (schematic core).
+The image has no limit in the specification and reads 50.6 dB at tt with nominal devices, but mismatch of the baseband buffers spreads it: 42.1 to 54.2 dB over the tt samples and 35.0 to 52.5 dB over the ss_cold samples. Active power spreads by about 0.66 mW rms over the tt samples since the beta multiplier's PMOS mirror went to 20/2 (26.78 to 30.95 mW before, `doc/failures.md`).
+
+The rejection of the core's own output current shows what the driver and the match hide. `core_hr` reads about 49 dB at rfout but 40 dB on the core's current (58.4 and 47.5 dB with the schematic core, before the match went to 120 ohm). With the first cut of the LO driver and vclk 1.98 V at ss_cold, `core_current` read 29.2 dB on the core's current and 41.0 dB at rfout, and 47.7 and 60.7 dB after the change (schematic core).
+
+About half of the `chain` and every `ripple` run of the sign-off run took its operating point from ngspice's transient fallback, which signoff notes. Their output DC levels lie within the spread of the runs that converged, but the benches do not yet check that the output's DC level has settled (`doc/failures.md`).
 
 ![Spectrum at rfout](doc/plots/spectrum_tt.png)
 
 ![Wake-up envelope](doc/plots/wakeup_tt.png)
 
-The spectrum shows the chain at tt. The tones at twice and three times LO + fbb (bins 34 and 51) are harmonics of the wanted tone, which no row reads. The wake-up plot compares the carrier at the load after pd falls with a copy enabled from time zero.
+Both plots are drawn by `scripts/plots.py` from the tt records of that sign-off run. The spectrum shows the chain at tt. The tones at twice and three times LO + fbb (bins 34 and 51) are harmonics of the wanted tone, which no row reads. The wake-up plot compares the carrier at the load after pd falls with a copy enabled from time zero.
 
-One chain run at tt with the extracted core took 607 s of CPU time on one thread (its ngspice deck timed alone under `/usr/bin/time`, one 64 ns window after 100 ns of settling, 4 ps maximum step, 14 minutes of wall time with the other cores busy). The sign-off configuration runs 18 such runs for the six-sample rows, 7 more for the 100 MHz and split-supply rows, 2 for the model and 3 wake-up runs, so `.ci/run` takes about an hour on 8 cores, against the 30 minutes it aims at. The samples of the project's own rows are already at the two that their cases need, and the locked rows' samples are not thinned.
+One chain run at tt with the extracted core took 607 s of CPU time on one thread (its ngspice deck timed alone under `/usr/bin/time`, one 64 ns window after 100 ns of settling, 4 ps maximum step, in an earlier session on the same core). The sign-off configuration runs 18 such runs for the six-sample rows, 7 more for the 100 MHz and split-supply rows, 2 for the model and 3 wake-up runs, so `.ci/run` took 85 minutes of wall time on 8 cores (455 minutes of CPU), with three crossing runs at low priority sharing the machine, against the 30 minutes it aims at. The samples of the project's own rows are already at the two that their cases need, and the locked rows' samples are not thinned.
 
 ## Quick start
 
@@ -96,7 +108,7 @@ Each bench is a plain ngspice deck in `benches/` and prints its figures as `name
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `chain` | I/Q tone at LO/16, 250 MHz LO | `hr3_db`, `hr5_db`, `hr_db`, `image_db`, `pout_dbm`, `power_mw`, `rfout_dc_mv`, and `window_delta_db` when run with two windows (printed, judged by no row) |
+| `chain` | I/Q tone at LO/16, 250 MHz LO, operating point with 1 Tohm from every node to ground so that gmin stepping converges | `hr3_db`, `hr5_db`, `hr_db`, `image_db`, `pout_dbm`, `power_mw`, `rfout_dc_mv`, and `window_delta_db` when run with two windows (printed, judged by no row) |
 | `ripple` | DC baseband, 50 mV at 15.625 MHz through 1 ohm on vclk | `sideband_lower_dbc`, `sideband_upper_dbc`, `sideband_dbc` |
 | `wakeup` | pd released just after a seq_clk edge under the sequencer, 100 MHz LO, against a copy enabled from time zero, 350 ns after release | `wakeup_ns`, `ready_ns`, `ready_margin_ns`, `final_db`, `final_error_db` |
 | `powerdown` | pd high, clocks stopped | `ivdda_ua`, `ivclk_ua`, `ipd_ua` |
@@ -104,7 +116,7 @@ Each bench is a plain ngspice deck in `benches/` and prints its figures as `name
 | `driver_loop` | driver loop broken inside Rf, with Cc, DC block, match and 50 ohm | `pm_deg`, `ugf_mhz`, `loop_gain_db_250mhz` |
 | `startup` | bias enabled from all nodes at zero, against a copy steered into its running state | `start_ns`, `ramp_ns`, `ib_ua` |
 | `lo_phases` | clock buffer, counter and LO drivers into the real core | duty cycle, edge times and skew of every phase |
-| `lo_recover` | counter started in the illegal state 0100, and a copy whose clock starts after cnt_run | `recover_cycles`, `recovered`, `late_clock_recovered` |
+| `lo_recover` | counter started in the illegal state 0100 with its clock stopped, a copy started in 1001 with its clock running so that the correction must act within one cycle, and a copy whose clock starts after cnt_run | `recover_cycles`, `recovered`, `at_speed_recovered`, `late_clock_recovered` |
 | `lo_powerdown` | LO path in power-down, clocks stopped | `ivdda_ua`, `ivclk_ua` |
 | `buffer_sweep` | follower swept from 0.20 to 0.50 V, and a full-scale tone | `tail_vds_min_mv`, `hd3_db` |
 | `driver_gain` | driver fed from the core at a static LO state, off-core network | `gain_db`, `pout_dbm`, `idrv_ma` |

@@ -29,45 +29,49 @@ Check that the file reads with `signoff validate benches/crossings.toml`. A row'
 
 ## Results
 
-Every bench below was run once with `signoff sim` and nominal devices at ss_cold and at each crossing, on the final circuits: the LO driver with its coupled pull-up gate and 10 um keeper, the 1.0 um first stage of the phase buffers, the driver with its 780-finger header, and the 120 ohm match. The core is the extracted layout (capacitance only) in every bench that instantiates it, and the other blocks are schematics. `chain` was run at 250 MHz only (`--at flo=250e6`). Where no row reads a figure, it is held to the architecture's budget named in the Limit column, which no sign-off gate applies.
+Every bench below was run once with `signoff sim` and nominal devices at ss_cold and at each crossing, on the final circuits: the counter with its correction gate in two balanced branches of regular-vt devices and its three gate copies, the bias with its 20/2 PMOS mirror, the driver with four bias units into a four-finger diode and its 780-finger header, the LO driver with its coupled pull-up gate, and the 120 ohm match. The core is the extracted layout (capacitance only) in every bench that instantiates it, and the other blocks are schematics. `chain` was run at 250 MHz only (`--at flo=250e6`) and with its 1 Tohm operating-point shunt. Where no row reads a figure, it is held to the architecture's budget named in the Limit column, which no sign-off gate applies.
+
+(a) `ripple` at these crossings was run on the circuits before this counter, bias and driver mirror, and without the operating-point shunt. Only ff_rc_high was rerun on the final circuits: it read -52.35 dBc with its operating point from the transient fallback and -62.20 dBc with the shunt, where the operating point came from gmin stepping. (b) `core_check` was run on the circuits before this change. It reads the core and the LO drivers, which did not change.
 
 | Figure | Bench | Limit | ss_cold | ff_low_hot | ss_rc_low | ff_rc_high | ss_vclk_high | ss_vclk_low | ff_vclk_high | ff_vclk_low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Worse of HR3 and HR5 (dB) | `chain` | at least 32 (`hr_db`) | see README | 55.56 | 53.72 | 48.75 | 50.81 | 49.92 | 52.51 | 51.63 |
-| pout (dBm) | `chain` | at least -6 (`pout_dbm`) | see README | -3.97 | -3.11 | -5.03 | -4.73 | -3.24 | -3.98 | -3.40 |
-| Image rejection (dB) | `chain` | none | see README | 57.37 | 60.16 | 67.94 | 48.49 | 69.50 | 57.56 | 67.16 |
-| Active power (mW) | `chain` | 30 at tt only (`power_mw`) | see README | 28.57 | 14.90 | 39.40 | 14.22 | 25.26 | 29.39 | 49.61 |
-| Worse ripple sideband (dBc) | `ripple` | at most -40 (`ripple_sideband_dbc`) | see README | -64.12 | -56.90 | not measured | -46.47 | -67.47 | -60.15 | -62.43 |
-| LO duty, lowest and highest of both copies (%) | `lo_recover` | 50 +/- 1 (`counter_recovery`, `counter_late_clock`) | 50.03 to 50.42 | 49.19 to 49.45 | 50.09 to 50.35 | 49.82 to 49.89 | 49.58 to 49.95 | 50.33 to 50.44 | 49.18 to 49.42 | 49.81 to 49.87 |
-| Counter recovered, both copies | `lo_recover` | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| Rising-edge skew, peak to peak (ps) | `lo_phases` | 5 (skew budget) | 1.00 | 1.11 | 0.99 | 0.81 | 0.83 | 0.49 | 1.09 | 0.81 |
-| Falling-edge offset (ps) | `lo_phases` | none | 3.59 | 3.40 | 3.53 | 0.13 | 3.51 | 1.60 | 3.37 | 0.11 |
-| Slowest LO rise, 20 to 80% (ps) | `lo_phases` | none | 84.3 | 57.9 | 87.1 | 46.5 | 111.3 | 46.8 | 67.6 | 42.0 |
-| Switch share of a branch (%) | `core_check` | 6 (ripple budget) | 5.03 | **6.23** | **6.60** | 3.23 | 3.02 | 5.03 | 4.26 | **6.23** |
-| pout, driver alone (dBm) | `driver_gain` | none (block estimate) | -4.42 | -4.02 | -3.33 | -4.72 | -4.39 | -3.01 | -3.98 | -3.46 |
-| Driver current (mA) | `driver_gain` | none | 3.82 | 10.02 | 4.20 | 11.68 | 3.82 | 7.17 | 10.02 | 15.72 |
-| Driver loop phase margin (deg) | `driver_loop` | at least 45 (`driver_pm_deg`) | 60.6 | 70.6 | 60.8 | 71.0 | 60.5 | 62.5 | 70.5 | 71.1 |
-| Buffer loop phase margin (deg) | `buffer_loop` | at least 45 (`buffer_pm_deg`) | 67.0 | 68.1 | 62.8 | 69.6 | 67.1 | 67.0 | 68.2 | 67.8 |
-| Buffer HD3 at full scale (dB) | `buffer_sweep` | none | -36.2 | -50.7 | -43.1 | -52.0 | -36.0 | -48.2 | -50.8 | -45.2 |
-| Bias start-up (ns) | `startup` | at most 80 (`bias_start_ns`) | 15.6 | 15.0 | 13.7 | 16.6 | 15.6 | 14.4 | 15.0 | 14.6 |
-| Header gate above vdda at entry (mV) | `pd_entry` | -50 to 100 (`pd_entry_pg_over_mv`) | 12.4 | 16.4 | 11.6 | 24.9 | 12.4 | 20.3 | 16.4 | 23.7 |
-| Power-down current, both supplies (uA) | `powerdown` | at most 2 (`pd_current_ua`) | 0.0007 | 0.125 | 0.0007 | 0.141 | 0.0008 | 0.0016 | 0.236 | 0.141 |
-| Power-down current, LO path (uA) | `lo_powerdown` | share of `pd_current_ua` | 0.0003 | 0.0064 | 0.0003 | 0.0091 | 0.0003 | 0.0006 | 0.118 | 0.0088 |
+| Worse of HR3 and HR5 (dB) | `chain` | at least 32 (`hr_db`) | see README | 55.24 | 54.69 | 48.85 | 51.98 | 50.04 | 52.54 | 51.67 |
+| pout (dBm) | `chain` | at least -6 (`pout_dbm`) | see README | -3.97 | -3.13 | -5.11 | -4.77 | -3.38 | -3.98 | -3.43 |
+| Image rejection (dB) | `chain` | none | see README | 65.99 | 71.85 | 66.82 | 74.43 | 72.63 | 59.71 | 66.27 |
+| Active power (mW) | `chain` | 30 at tt only (`power_mw`) | see README | 28.57 | 15.07 | 38.20 | 14.31 | 24.30 | 29.40 | 48.45 |
+| Worse ripple sideband (dBc) | `ripple` | at most -40 (`ripple_sideband_dbc`) | see README | -64.12 (a) | -56.90 (a) | -62.20 | -46.47 (a) | -67.47 (a) | -60.15 (a) | -62.43 (a) |
+| LO duty, lowest and highest of the three copies (%) | `lo_recover` | 50 +/- 1 (`counter_recovery`, `counter_at_speed`, `counter_late_clock`) | 49.95 to 50.38 | 49.06 to 49.42 | 50.02 to 50.31 | 49.74 to 49.87 | 49.49 to 49.91 | 50.27 to 50.45 | 49.05 to 49.38 | 49.73 to 49.85 |
+| Counter recovered: from 0100, at speed from 1001, late clock | `lo_recover` | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| Rising-edge skew, peak to peak (ps) | `lo_phases` | 5 (skew budget) | 2.02 | 2.82 | 2.01 | 2.07 | 1.84 | 1.25 | 2.94 | 1.95 |
+| Falling-edge offset (ps) | `lo_phases` | none | 3.41 | 3.93 | 3.34 | 0.52 | 3.35 | 2.34 | 3.91 | 0.54 |
+| Slowest LO rise, 20 to 80% (ps) | `lo_phases` | none | 84.1 | 57.8 | 86.9 | 46.4 | 111.1 | 46.8 | 67.5 | 42.0 |
+| Switch share of a branch (%) | `core_check` | 6 (ripple budget) | 5.03 (b) | **6.23** (b) | **6.60** (b) | 3.23 (b) | 3.02 (b) | 5.03 (b) | 4.26 (b) | **6.23** (b) |
+| pout, driver alone (dBm) | `driver_gain` | none (block estimate) | -4.45 | -4.02 | -3.34 | -4.77 | -4.41 | -3.13 | -3.99 | -3.49 |
+| Driver current (mA) | `driver_gain` | none | 3.82 | 10.07 | 4.25 | 11.25 | 3.82 | 6.73 | 10.07 | 15.34 |
+| Driver loop phase margin (deg) | `driver_loop` | at least 45 (`driver_pm_deg`) | 60.1 | 70.3 | 60.7 | 70.3 | 60.0 | 61.3 | 70.2 | 70.5 |
+| Buffer loop phase margin (deg) | `buffer_loop` | at least 45 (`buffer_pm_deg`) | 67.0 | 68.2 | 62.7 | 69.9 | 67.1 | 67.4 | 68.3 | 67.9 |
+| Buffer HD3 at full scale (dB) | `buffer_sweep` | none | -36.1 | -51.5 | -43.4 | -54.0 | -36.0 | -46.8 | -51.7 | -46.1 |
+| Bias start-up (ns) | `startup` | at most 80 (`bias_start_ns`) | 33.1 | 35.1 | 29.3 | 39.8 | 33.1 | 31.4 | 35.1 | 34.8 |
+| Header gate above vdda at entry (mV) | `pd_entry` | -50 to 100 (`pd_entry_pg_over_mv`) | 12.4 | 16.4 | 11.7 | 24.8 | 12.4 | 20.4 | 16.4 | 23.7 |
+| Power-down current, both supplies (uA) | `powerdown` | at most 2 (`pd_current_ua`) | 0.0007 | 0.1202 | 0.0007 | 0.1359 | 0.0008 | 0.0016 | 0.2317 | 0.1355 |
+| Power-down current, LO path (uA) | `lo_powerdown` | share of `pd_current_ua` | 0.0003 | 0.0065 | 0.0003 | 0.0093 | 0.0003 | 0.0006 | 0.1181 | 0.0089 |
 
-A `chain` run took 13 to 18 minutes of wall time on one core with the other cores busy, a `ripple` run 15 to 17 minutes, `lo_recover` about 6 minutes and the other block benches under 2 minutes each. The `ripple` run at ff_rc_high had found its operating point only by the transient fallback and was still running after 64 minutes of wall time, so it was stopped and gives no figure. It stays on the pending list. The sign-off corners tt, ss_cold and ff_hot are run with six mismatch samples in CI, and their figures are in the README.
+A `chain` run took 13 to 50 minutes of wall time on one core, depending on how busy the other cores were, `lo_recover` with its three copies about 9 minutes with the cores free, and the other block benches under 3 minutes each. The sign-off corners tt, ss_cold and ff_hot are run with six mismatch samples in CI, and their figures are in the README.
 
 ## Misses
 
-Every row holds at every crossing. `signoff sim` judges every row that reads a bench, so it prints `power_mw` as missed at ff_rc_high (39.4 mW) and ff_vclk_low (49.6 mW), but the specification states active power at typical only. One architecture budget is missed, which no row reads.
+Every row holds at every crossing. `signoff sim` judges every row that reads a bench, so it prints `power_mw` as missed at ff_rc_high (38.2 mW) and ff_vclk_low (48.5 mW), but the specification states active power at typical only. One architecture budget is missed, which no row reads.
 
-- Switch share at ff_low_hot, ss_rc_low and ff_vclk_low. `core_check` reads 6.2 to 6.6% against the 6% that the architecture budgets for the clock-supply ripple, at every crossing with vclk at 1.62 V and the unit resistors at their low corner. The ripple row holds there with 7 to 17 dB of margin (`ripple`), so the budget was not met by changing the switches.
+- Switch share at ff_low_hot, ss_rc_low and ff_vclk_low. `core_check` reads 6.2 to 6.6% against the 6% that the architecture budgets for the clock-supply ripple, at every crossing with vclk at 1.62 V and the unit resistors at their low corner. The ripple row holds there with 7 to 17 dB of margin (`ripple`, previous circuits), so the budget was not met by changing the switches.
 
-`ripple` is worst at ss_vclk_high (-46.5 dBc on the upper sideband), where the LO rises slowest (111 ps) against the 1.98 V clock supply. `powerdown` at the ss crossings prints 0.7 to 1.6 nA as `ipd_ua`, which signoff reports as "not measured" because the figure looks as if it lacked its unit's prefix. The figures are in uA and far inside the limit, and `pd_current_ua` is stated at ff_hot alone. `pd_entry` reads up to 1.998 V as `vg_max_v` at the crossings with vdda at 1.98 V, from switching coupling on the driver's preset inverter, and no row reads that figure (see doc/failures.md). Noise was not run at the crossings.
+`ripple` is worst at ss_vclk_high (-46.5 dBc on the upper sideband, previous circuits), where the LO rises slowest (111 ps) against the 1.98 V clock supply. The LO duty at ff_low_hot and ff_vclk_high comes within 0.06% of the 49% bound. `powerdown` at the ss crossings prints 0.7 to 1.6 nA as `ipd_ua`, which signoff reports as "not measured" because the figure looks as if it lacked its unit's prefix. The figures are in uA and far inside the limit, and `pd_current_ua` is stated at ff_hot alone. `pd_entry` reads up to 1.998 V as `vg_max_v` at the crossings with vdda at 1.98 V, from switching coupling on the driver's preset inverter, and no row reads that figure (see doc/failures.md). Noise was not run at the crossings.
 
 ## Earlier runs
 
-The first runs at the crossings, on earlier versions of the LO driver, the phase buffers, the driver header and the match, found three misses that the changes above mended. They are described in doc/failures.md.
+The first runs at the crossings, on earlier versions of the LO driver, the phase buffers, the driver header and the match, found three misses that later changes mended. They are described in doc/failures.md.
 
-- Output power at ff_rc_high read -6.43 dBm in `driver_gain` and -6.78 dBm in `chain` with the 200 ohm match (now -4.72 and -5.03 dBm).
-- With the 0.8 um phase-buffer stage, the LO duty read 48.72 to 48.99% at ff_low_hot and ff_vclk_high, and 48.99% on lo1 in the illegal-start copy at ss_vclk_high, so `counter_recovery` missed there (now 49.18% or more everywhere).
-- With the 900-finger header, active power at tt read 29.85 mW (now 28.24 mW).
+- Output power at ff_rc_high read -6.43 dBm in `driver_gain` and -6.78 dBm in `chain` with the 200 ohm match (now -4.77 and -5.11 dBm).
+- With the 0.8 um phase-buffer stage, the LO duty read 48.72 to 48.99% at ff_low_hot and ff_vclk_high, and 48.99% on lo1 in the illegal-start copy at ss_vclk_high, so `counter_recovery` missed there.
+- With the 900-finger header, active power at tt read 29.85 mW.
+
+The runs before the final counter and bias read 48.75 to 55.56 dB and -5.03 to -3.11 dBm in `chain` over the crossings. With the correction gate in one branch, `lo_phases` read up to 5.8 ps of rising-edge skew (see doc/failures.md), and with that gate and its copies' channels tied, `chain` at ss_vclk_high took a transient operating point and read 36.4 dB, which led to the operating-point shunt.

@@ -67,36 +67,37 @@ The driver's output resistance is about 70 ohm at 250 MHz, so a 120 ohm load tak
 
 ## Electrical characteristics
 
-Every figure names its source and run. "sim" is a run of the named bench with `signoff sim` and nominal devices on the final circuits, "CI" the sign-off run of `.ci/run` on a clean clone of commit 1f45ef7, and "crossings" the runs of `doc/crossings.md`. Minimum and maximum are taken over the three sign-off corners and the seven crossings unless the conditions say otherwise. The core is the extracted layout (capacitance only), and the other blocks are schematics.
+Every figure names its source and run. "CI" is the sign-off run of `.ci/run` on a clean clone of commit ef1dba8, "sim" a run of the named bench with `signoff sim` and nominal devices on the same circuits, and "crossings" the runs of `doc/crossings.md`. Minimum and maximum are taken over the three sign-off corners and the seven crossings unless the conditions say otherwise. The core is the extracted layout (capacitance only), and the other blocks are schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source and run |
 |---|---|---|---|---|---|---|
-| Worse of HR3 and HR5 at rfout | 250 MHz LO, full baseband, nominal devices | 48.75 | 49.73 | 55.56 | dB | extracted, `chain` sim and crossings |
-| Worse of HR3 and HR5 at rfout | tt, ss_cold and ff_hot, six mismatch samples each | 48.66 | | 54.01 | dB | extracted, `chain` CI |
-| Worse of HR3 and HR5 at rfout | 100 to 250 MHz LO, tt, nominal devices | 47.91 | | 49.73 | dB | extracted, `chain` sim at 100, 150, 200 and 250 MHz |
-| HR5 at rfout | 250 MHz LO, tt, nominal devices | | 58.2 | | dB | extracted, `chain` sim |
-| Worse of HR3 and HR5 on the core's current | tt, bench LO, nominal devices | | 40 | | dB | extracted, `core_hr` sim |
-| Worse of HR3 and HR5 at rfout, core alone | six samples at each corner, bench LO | 47.72 | 48.9 | 49.46 | dB | extracted, `core_hr` CI |
-| Image rejection at rfout | 250 MHz LO, nominal devices | 48.5 | 53.3 | 69.5 | dB | extracted, `chain` sim and crossings |
-| Output power into 50 ohm | 250 MHz LO, full baseband, nominal devices | -5.03 | -3.47 | -3.11 | dBm | extracted, `chain` sim and crossings |
-| Output power into 50 ohm | tt, ss_cold and ff_hot, six mismatch samples each | -4.97 | | -3.28 | dBm | extracted, `chain` CI |
-| Active power, both supplies | tt, 250 MHz LO, nominal devices | | 28.24 | | mW | extracted, `chain` sim |
-| Active power, both supplies | tt, six mismatch samples | 26.78 | | 30.95 | mW | extracted, `chain` CI |
-| Active power, both supplies | every crossing, nominal devices | 14.2 | | 49.6 | mW | extracted, `chain` crossings |
-| Active power from vclk | tt, 250 MHz LO | | 1.75 | | mW | extracted, `chain` sim |
-| Worse ripple sideband | 50 mV peak at 15.625 MHz through 1 ohm on vclk, DC baseband | | | -46.5 | dBc | extracted, `ripple` crossings (ff_rc_high not measured) |
-| Wake-up to within 1 dB | 100 MHz LO, pd released just after a seq_clk edge, tt | | 110.7 | | ns | extracted, `wakeup` sim |
-| ready after the output settled | same run | | 76.1 | | ns | extracted, `wakeup` sim |
-| Power-down current, both supplies | clocks stopped, every crossing with fast devices | 0.125 | | 0.236 | uA | `powerdown` crossings |
-| Driver loop phase margin | every corner and crossing | 60.5 | | 71.1 | deg | `driver_loop` crossings |
-| Baseband buffer phase margin | every corner and crossing | 62.8 | | 69.6 | deg | `buffer_loop` crossings |
-| Bias start-up | every crossing | 13.7 | | 16.6 | ns | `startup` crossings |
-| LO rising-edge skew, peak to peak | every crossing | 0.49 | | 1.11 | ps | `lo_phases` crossings |
-| LO duty cycle | every corner and crossing, both `lo_recover` copies | 49.18 | | 50.44 | % | `lo_recover` sim and crossings |
-| Model against transistors, worse of HR3 and HR5 | tt, two mismatch samples | 0.06 | | 0.40 | dB | model and extracted, `model` sim |
-| Output noise at 250 MHz | tt, static LO states, estimate | | 17.3 | 26.7 | nV/sqrt(Hz) | `.noise` estimate, `noise` sim |
-
-The sign-off run of `.ci/run` on commit 1f45ef7 had not finished `signoff/gosweave.toml` when this table was written, but every `chain` sample had run. The README's results table says what that run had printed.
+| Worse of HR3 and HR5 at rfout | 250 MHz LO, full baseband, nominal devices | 48.85 | 50.78 | 55.24 | dB | extracted, `chain` CI (tt) and crossings |
+| Worse of HR3 and HR5 at rfout | tt, ss_cold and ff_hot, six mismatch samples each | 48.53 | | 53.52 | dB | extracted, `chain` CI |
+| Worse of HR3 and HR5 at rfout | 100 to 250 MHz LO, tt, nominal devices | 48.19 | | 50.78 | dB | extracted, `chain` CI at 100 and 250 MHz, sim at 150 and 200 MHz |
+| HR5 at rfout | 250 MHz LO, tt, nominal devices | | 55.7 | | dB | extracted, `chain` CI |
+| Worse of HR3 and HR5 on the core's current | six samples at each corner, bench LO | 39.39 | 40.0 | 40.07 | dB | extracted, `core_hr` CI |
+| Worse of HR3 and HR5 at rfout, core alone | six samples at each corner, bench LO | 47.73 | 48.9 | 49.32 | dB | extracted, `core_hr` CI |
+| Image rejection at rfout | 250 MHz LO, nominal devices | 50.6 | 50.6 | 74.4 | dB | extracted, `chain` CI (tt) and crossings |
+| Image rejection at rfout | tt, ss_cold and ff_hot, six mismatch samples each | 35.0 | | 63.0 | dB | extracted, `chain` CI |
+| Output power into 50 ohm | 250 MHz LO, full baseband, nominal devices | -5.11 | -3.53 | -3.13 | dBm | extracted, `chain` CI (tt) and crossings |
+| Output power into 50 ohm | tt, ss_cold and ff_hot, six mismatch samples each | -4.86 | | -3.40 | dBm | extracted, `chain` CI |
+| Active power, both supplies | tt, 250 MHz LO, nominal devices | | 27.88 | | mW | extracted, `chain` CI |
+| Active power, both supplies | tt, six mismatch samples | 27.60 | | 29.43 | mW | extracted, `chain` CI |
+| Active power, both supplies | ss_cold and ff_hot, six mismatch samples each | 13.22 | | 51.30 | mW | extracted, `chain` CI |
+| Active power, both supplies | every crossing, nominal devices | 14.3 | | 48.5 | mW | extracted, `chain` crossings |
+| Active power from vclk | tt, 250 MHz LO | | 1.75 | | mW | extracted, `chain` CI |
+| Worse ripple sideband | 50 mV peak at 15.625 MHz through 1 ohm on vclk, DC baseband, sign-off corners | -63.4 | | -49.0 | dBc | extracted, `ripple` CI |
+| Worse ripple sideband | same, crossings | | | -46.5 | dBc | extracted, `ripple` crossings (circuits before the final counter and bias, except ff_rc_high) |
+| Wake-up to within 1 dB | 100 MHz LO, pd released just after a seq_clk edge | 104.7 | 113.4 | 128.5 | ns | extracted, `wakeup` CI |
+| ready after the output settled | same runs | 58.4 | 73.4 | 82.0 | ns | extracted, `wakeup` CI |
+| Power-down current, both supplies | clocks stopped, ff_hot and every crossing with fast devices | 0.120 | | 0.232 | uA | `powerdown` CI and crossings |
+| Driver loop phase margin | every corner and crossing | 60.0 | | 70.5 | deg | `driver_loop` CI and crossings |
+| Baseband buffer phase margin | every corner and crossing | 62.7 | | 69.9 | deg | `buffer_loop` CI and crossings |
+| Bias start-up | every corner and crossing | 29.3 | | 39.8 | ns | `startup` CI, sim and crossings |
+| LO rising-edge skew, peak to peak | ss_cold and every crossing | 1.25 | | 2.94 | ps | `lo_phases` crossings |
+| LO duty cycle | every corner and crossing, all three `lo_recover` copies | 49.05 | | 50.45 | % | `lo_recover` sim and crossings |
+| Model against transistors, worse of HR3 and HR5 | tt, two mismatch samples | 0.14 | | 0.93 | dB | model and extracted, `model` CI |
+| Output noise at 250 MHz | tt, static LO states, estimate | | 16.8 | 25.8 | nV/sqrt(Hz) | `.noise` estimate, `noise` sim |
 
 ## Noise
 
@@ -104,15 +105,15 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 | Corner | Spot noise at 250 MHz | Spot noise into 50 ohm | Noise in 240 to 260 MHz | Worst LO state |
 |---|---|---|---|---|
-| tt | 17.3 nV/sqrt(Hz) | -142.2 dBm/Hz | 77.8 uV rms, -69.2 dBm | s7 |
-| ss_cold | 7.5 nV/sqrt(Hz) | -149.5 dBm/Hz | 33.8 uV rms, -76.4 dBm | s7 |
-| ff_hot | 26.7 nV/sqrt(Hz) | -138.5 dBm/Hz | 119.5 uV rms, -65.4 dBm | s7 |
+| tt | 16.8 nV/sqrt(Hz) | -142.5 dBm/Hz | 75.3 uV rms, -69.4 dBm | s7 |
+| ss_cold | 7.5 nV/sqrt(Hz) | -149.5 dBm/Hz | 33.6 uV rms, -76.5 dBm | s7 |
+| ff_hot | 25.8 nV/sqrt(Hz) | -138.8 dBm/Hz | 115.6 uV rms, -65.7 dBm | s7 |
 
-These come from the `noise` bench with nominal devices, the extracted core and the final driver, run with `signoff sim` at each corner. The eight LO states differ by under 0.08 dB. The resistor check read 10.00 nV/sqrt(Hz) for one 6.04 kohm unit at tt, against 10.00 from 4kTR.
+These come from the `noise` bench with nominal devices, the extracted core and the final circuits, run with `signoff sim` at each corner. The eight LO states differ by under 0.1 dB. The resistor check read 10.00 nV/sqrt(Hz) for one 6.04 kohm unit at tt, against 10.00 from 4kTR.
 
 ## Yield
 
-`make yield` runs the model on 200 fixed-seed mismatch samples at tt, each with its LO edge times and branch conductances from its own short run of the LO path into the extracted core, with the counter released from reset as under the sequencer (`doc/yield.md`). The worse of HR3 and HR5 has a mean of 49.4 dB and a sigma of 0.6 dB, and the worst sample (seed 124) reads 47.7 dB, so all 200 samples are above both 32 and 40 dB. A first run, whose deck held the counter running from time zero, lost seeds 45, 148 and 156 to the counter fault described under Known weaknesses.
+`make yield` runs the model on 200 fixed-seed mismatch samples at tt, each with its LO edge times and branch conductances from its own short run of the LO path into the extracted core, with the counter released from reset as under the sequencer (`doc/yield.md`). The recorded run was made on the circuits of commit 548762e, before the counter's correction gate, the bias's PMOS mirror and the driver's bias mirror changed, and has not been repeated on the final circuits: a rerun was started and stopped after 11 samples, without a record. On those circuits the worse of HR3 and HR5 had a mean of 49.4 dB and a sigma of 0.6 dB, and the worst sample (seed 124) read 47.7 dB, so all 200 samples were above both 32 and 40 dB. A first run on those circuits, whose deck held the counter running from time zero, lost seeds 45, 148 and 156 to the slow correction gate that the final counter mends (`doc/failures.md`). The model's agreement with the transistors on the final circuits is 0.14 and 0.93 dB at the two tt samples of the sign-off run.
 
 ## Plots
 
@@ -126,16 +127,20 @@ These come from the `noise` bench with nominal devices, the extracted core and t
 
 ![Drawn core](plots/core_layout.png)
 
-The spectrum, the rejection against LO frequency and the wake-up envelope are written by `scripts/plots.py` (`make plots`), the histogram by `model/yield.py` (`make yield`) and the layout by `scripts/layout_png.py` (`make layout-plot`). Do not edit them by hand. The tones at twice and three times LO + fbb in the spectrum are harmonics of the wanted tone, which the specification does not limit.
+The spectrum, the rejection against LO frequency and the wake-up envelope are written by `scripts/plots.py` (`make plots` runs the benches and draws them); the committed ones were drawn from the tt records of the sign-off run on commit ef1dba8 and, for 150 and 200 MHz, from `signoff sim` runs of `chain` on the same circuits, the histogram by `model/yield.py` (`make yield`) and the layout by `scripts/layout_png.py` (`make layout-plot`). Do not edit them by hand. The tones at twice and three times LO + fbb in the spectrum are harmonics of the wanted tone, which the specification does not limit.
 
 ## Known weaknesses
 
 - The drawn core loses about 8 dB of rejection against its schematic. Each branch node carries wire that is switched between sum_p and sum_n at its quad's LO edges, and the charge it dumps follows a 4LO pattern that mixes the output into 3LO - fbb and 5LO + fbb. The rejection at rfout stays near 49 dB at tt, with the core's own current near 40 dB.
-- Complementary LO phases must not overlap. Where the LO duty rises above 50% (50.3 to 50.4% at tt and ss_vclk_low), the rejection at rfout falls by 1 to 2 dB, and it is best with a small gap (55.6 dB at ff, 1.62 V, 85 C, where the duty is near 49.3%).
-- Output power is set by the driver's swing at the slow corner and by its current at fast devices with high-resistance passives. The margin to -6 dBm is about 1 dB there (-5.03 dBm with nominal devices at ff, 1.98 V, 85 C, res and cap high).
-- Active power is 28.2 mW at tt, against 30 mW, and reaches 39 to 50 mW at fast devices with vdda at 1.98 V, where the driver's current is set by the bias mirror.
-- Clock-supply ripple is worst with vclk 0.36 V above vdda at slow, cold devices (-46.5 dBc), where the LO rises slowest.
-- In 3 of 200 mismatch samples the counter's correction did not return it from the illegal loop 0100, 1010, 1101, 0110, 1011, 0101, 0010, 1001 within 80 clock cycles. The counter starts from reset in the legal loop, so only an upset or a bad clock start can reach that loop, but the macro does not recover from it without a power-down cycle in those samples. Raise pd and release it again if the output is lost.
+- The LO duty at fast devices and vdda 1.62 V sits 0.05 to 0.06% above the 49% bound of the project's counter rows.
+- Complementary LO phases must not overlap. Where the LO duty rises above 50% (50.3 to 50.4% at tt and ss_vclk_low), the rejection at rfout falls by 1 to 2 dB, and it is best with a small gap (55.2 dB at ff, 1.62 V, 85 C, where the duty is near 49.2%).
+- Output power is set by the driver's swing at the slow corner and by its current at fast devices with high-resistance passives. The margin to -6 dBm is about 0.9 dB there (-5.11 dBm with nominal devices at ff, 1.98 V, 85 C, res and cap high).
+- Active power is 27.9 mW at tt with nominal devices and 27.6 to 29.4 mW over the six tt samples, against 30 mW, and reaches 38 to 51 mW at fast devices with vdda at 1.98 V, where the driver's current is set by the bias mirror.
+- Clock-supply ripple is worst with vclk 0.36 V above vdda at slow, cold devices (-46.5 dBc, run on the circuits before the final counter and bias), where the LO rises slowest.
+- The counter's correction must act within one clock cycle at eight times LO. It does, at every corner and crossing with nominal devices and in two fixed-seed mismatch samples at ss_cold (`lo_recover`, `counter_at_speed`), with the first-stage node of the third flop rising about 75 ps before the clock edge at ss_cold with nominal devices. An upset that puts the counter in the illegal loop is corrected on the next pass through 0100 or 0101.
+- Bias start-up takes 29 to 40 ns from enable to within 5% of the final current, against 80 ns in the row, because the beta multiplier's PMOS mirror is sized for matching (20/2).
 - pd is the sequencer's only reset. Hold it high while the supplies come up.
 - The switch share of a branch reaches 6.6% at slow, cold devices with low-resistance passives, above the architecture's 6% budget for ripple sensitivity. The ripple figures above include it.
 - The noise figures are estimates from `.noise` with a static LO. They leave out noise folded by the switching.
+- The image has no limit and reads 50.6 dB at tt with nominal devices, but the baseband buffers' mismatch brings it down to 35 dB in some ss_cold samples. Correct I/Q gain and offset ahead of the macro if the image matters.
+- About half of the `chain` runs take their operating point from ngspice's transient fallback. Their output DC levels lie within the spread of the runs that converged, but the bench does not yet check that the output has settled.

@@ -31,7 +31,7 @@ The kit draws mismatch per instance in netlist order, so the edges and conductan
 
 ## Mechanisms
 
-The table shows how much each mechanism moves the prediction for one run (`signoff sim` of the model bench through a configuration under `build/work/model`, tt sample 1, extracted core). The chain read 49.03 dB HR3 and 55.96 dB HR5 in the same run. These are model figures at rfout.
+The table shows how much each mechanism moves the prediction for one run (`signoff sim` of the model bench through a configuration under `build/work/model`, tt sample 1, extracted core, on the circuits before the final counter and bias mirrors). The chain read 49.03 dB HR3 and 55.96 dB HR5 in the same run. These are model figures at rfout.
 
 | Model variant | HR3 (dB) | HR5 (dB) |
 |---|---|---|
@@ -49,7 +49,14 @@ The branch-node charge sets the figure. The transition shape matters because the
 
 ## Agreement
 
-The model bench (`model/bench.py`) runs the chain deck of `benches/chain.sp` unchanged, with extra records, then the AC and switch decks, and prints `hr_error_db` with the model's and the transistors' figures. Two fixed-seed samples at tt gave:
+The model bench (`model/bench.py`) runs the chain deck of `benches/chain.sp` unchanged, with extra records, then the AC and switch decks, and prints `hr_error_db` with the model's and the transistors' figures. In the sign-off run of `.ci/run` on commit ef1dba8 (final counter and bias mirrors, extracted core) the two fixed-seed samples at tt gave:
+
+| Sample | model_hr_db | chain_hr_db | hr_error_db | model_hr5_db | chain_hr5_db | model_image_db | chain_image_db |
+|---|---|---|---|---|---|---|---|
+| tt sample 1 | 49.23 | 49.37 | 0.14 | 58.25 | 57.43 | 49.15 | 52.32 |
+| tt sample 2 | 49.46 | 48.53 | 0.93 | 58.16 | 60.46 | 56.24 | 51.41 |
+
+On the circuits before those changes (`signoff sim` of the model bench, previous session) they gave:
 
 | Sample | model_hr_db | chain_hr_db | hr_error_db | model_hr5_db | chain_hr5_db | model_image_db | chain_image_db |
 |---|---|---|---|---|---|---|---|
