@@ -91,10 +91,9 @@ xdb_qb3_nd dbx_qb3 dn_qb3 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217
 xdb_qb3_cx vss dbx_qb3 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5 um: gate load of the two stages that b_x drives
 
 * Copies of the third flop's reset gate and of the load on rst3
-* The real gate takes Q1 on its outer and Q3 on its inner inputs. Three copies take Q2 and Q4,
-* Q1b and Q3b, and Q2b and Q4b, so every flop output drives one input of one such gate,
-* whose output swings as rst3 does. Gate copies with their channels tied to their
-* sources left up to 5.8 ps of rising-edge skew, because only Q1 and Q3 saw a Miller swing.
+* The real gate takes Q1 and Q3, each outside in one pull-up branch and inside in the other.
+* Three copies take Q2 and Q4, Q1b and Q3b, and Q2b and Q4b, so every flop output drives
+* one input of one such gate, whose output swings as rst3 does.
 xc1_na c1 q2 c1_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xr3_na
 xc1_nb c1 q4 c1_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xr3_nb
 xc1_nc c1_m run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: as xr3_nc
