@@ -48,7 +48,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Active power 0.15 mW under the limit.** With the 120 ohm match and the 10 um LO keeper, `chain` at tt read 29.85 mW against the specification's 30 mW, and a few mV of offset in the beta multiplier moves every mirrored current by a few percent. The driver's header went from 900 to 780 fingers, which cuts the inverter's current at tt from 9.8 to 9.0 mA (`driver_gain`) and costs 0.13 dB of output power at tt, ss_cold and ff_rc_high. `chain` at tt now reads 28.24 mW.
 
-**Active power above 30 mW on one tt mismatch sample.** The sign-off run read 26.78 to 30.95 mW over the six tt samples (nominal 28.24 mW), and sample 1 drew 1.5 mA more from vdda. Operating points of the upconverter with the clock stopped, over 16 fixed seeds at tt, spread the vdda current by 0.67 mA rms (sample 1: +1.59 mA). The bias's output unit read 19 to 26 uA, and the driver's header current followed it, with its own 1 : 780 mirror from a single 5 um finger adding a few percent. Giving the driver four bias units (80 uA) into a four-finger diode left 0.63 mA rms, and NMOS pairs at L = 2 um left 0.70 mA rms, so neither set the spread. The PMOS mirror of the beta multiplier did: its ratio error moves the loop's current at twice its own size, and at 20/2 in place of 10/1 the spread fell to 0.40 mA rms (worst of 16 +0.67 mA). Making every bias device four times larger as well gave 0.31 mA rms, but `startup` then read 62 to 75 ns at every corner and crossing against the row's 80 ns, so only the PMOS pair and the driver's mirror grew. `startup` now reads 29 to 40 ns over tt, ss_cold, ff_hot and four crossings (13.7 to 16.6 ns before). The project row `power_mw_samples` now holds the six tt samples to the specification's 30 mW. In the sign-off run of `.ci/run` on commit ef1dba8 they read 27.60 to 29.43 mW, with 27.88 mW at nominal devices.
+**Active power above 30 mW on one tt mismatch sample.** The sign-off run read 26.78 to 30.95 mW over the six tt samples (nominal 28.24 mW), and sample 1 drew 1.5 mA more from vdda. Operating points of the upconverter with the clock stopped, over 16 fixed seeds at tt, spread the vdda current by 0.67 mA rms (sample 1: +1.59 mA). The bias's output unit read 19 to 26 uA, and the driver's header current followed it, with its own 1 : 780 mirror from a single 5 um finger adding a few percent. Giving the driver four bias units (80 uA) into a four-finger diode left 0.63 mA rms, and NMOS pairs at L = 2 um left 0.70 mA rms, so neither set the spread. The PMOS mirror of the beta multiplier did: its ratio error moves the loop's current at twice its own size, and at 20/2 in place of 10/1 the spread fell to 0.40 mA rms (worst of 16 +0.67 mA). Making every bias device four times larger as well gave 0.31 mA rms, but `startup` then read 62 to 75 ns at every corner and crossing against the row's 80 ns, so only the PMOS pair and the driver's mirror grew. `startup` now reads 29 to 40 ns over tt, ss_cold, ff_hot and four crossings (13.7 to 16.6 ns before). The project row `power_mw_samples` now holds the six tt samples to the specification's 30 mW. In the sign-off run of `.ci/run` on commit ef1dba8 they read 27.60 to 29.43 mW, with 27.88 mW at nominal devices. The row was seen to fail on the circuits of commit 548762e (`signoff sim` of `chain` at tt with two samples and this configuration): `power_mw_samples` missed with 30.95 mW on sample 1.
 
 ## Clock buffer and counter
 
@@ -66,7 +66,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **LO duty of 48.8% at fast devices and 1.62 V.** With the coupled pull-up gate and its 10 um keeper, the phase nets ran at 51.4% duty and the LO nets at 48.7 to 49.0% at ff, 1.62 V, 85 C (`lo_phases` and `lo_recover` at ff_low_hot and ff_vclk_high), against 49.9 to 50.0% at ss_vclk_low. Both `lo_recover` copies then missed the 50 +/- 1% bound. The first stage of every phase buffer, which sets how late a phase falls, was widened from 0.8 um. 1.2 um moved the LO duty by +0.78% and 1.1 um by +0.62%, which centred it over the crossings, but `chain` at tt then read 48.7 dB instead of 50.7 dB. With the LO nets at 50.3 to 50.55% duty, complementary phases overlap, and the overlap conductance on sum_p has the 4LO pattern described above for the split supplies. The width is 1.0 um, which keeps every LO net within 49.18 to 50.44% at every corner and crossing (`lo_recover`), with `chain` at tt reading 49.7 dB. The duty bound and the rejection pull in opposite directions here, because the rejection is best with a small gap between complementary phases (54.4 dB at ff_low_hot, where the duty is near 49.3%).
 
-**Counter correction too slow for one clock cycle.** In the first 200-sample yield run (`make yield`), whose short deck held the counter running from time zero, three samples (seeds 45, 148 and 156) gave no figure, because the counter started from its operating point in the illegal loop 0100, 1010, 1101, 0110, 1011, 0101, 0010, 1001 and stayed there. A copy of the seed-45 deck showed why: on the edge into 0100 Q1 falls, and rst3 must rise and the third flop's rstb fall before the next rising ck edge. Two 0.42 um hvt PMOS in series took rst3 to mid-supply about 240 ps after Q1 fell at tt, so rstb was still at 1.44 V at the edge and D3 = Q2 went through. `lo_recover` had not seen it, because its illegal copy starts in 0100 with the clock stopped, so rst3 has settled before the first edge. A third copy now starts in 1001 with the clock running, so the correction must act within the cycle after the edge into 0100 (`at_speed_recovered`, project row `counter_at_speed`). With 2 um hvt devices and a 1 um rstb inverter the seed-45 copy recovered at tt, but `lo_recover` at ss_cold still stayed in the illegal loop: Q1 falls about 205 ps after the edge there and rst3 crossed mid-supply 180 ps later. The series pull-up is now regular-vt PMOS as strong as a 4 um series pair (below), which carry no voltage in power-down, where Q1 and Q3 are low, and the flop's rstb inverter has a 2 um NMOS. At ss_cold the flop's first-stage node then rises about 75 ps before the next edge, and `lo_recover` reads `at_speed_recovered = 1` at tt, ss_cold and ff_hot with the counter legal from the second edge. Copies of the seed-45, 148 and 156 decks with the 4 um single-branch gate, run at tt from their operating points and from 1001, entered the legal loop within two edges. With the final two-branch gate (below), `lo_recover` reads `at_speed_recovered = 1` at the three corners, at all seven crossings and in two fixed-seed samples at ss_cold. The gate copies on the other six flop outputs grew with it.
+**Counter correction too slow for one clock cycle.** In the first 200-sample yield run (`make yield`), whose short deck held the counter running from time zero, three samples (seeds 45, 148 and 156) gave no figure, because the counter started from its operating point in the illegal loop 0100, 1010, 1101, 0110, 1011, 0101, 0010, 1001 and stayed there. A copy of the seed-45 deck showed why: on the edge into 0100 Q1 falls, and rst3 must rise and the third flop's rstb fall before the next rising ck edge. Two 0.42 um hvt PMOS in series took rst3 to mid-supply about 240 ps after Q1 fell at tt, so rstb was still at 1.44 V at the edge and D3 = Q2 went through. `lo_recover` had not seen it, because its illegal copy starts in 0100 with the clock stopped, so rst3 has settled before the first edge. A third copy now starts in 1001 with the clock running, so the correction must act within the cycle after the edge into 0100 (`at_speed_recovered`, project row `counter_at_speed`). With 2 um hvt devices and a 1 um rstb inverter the seed-45 copy recovered at tt, but `lo_recover` at ss_cold still stayed in the illegal loop (`at_speed_recovered = 0`, the row `counter_at_speed` missed, all 16 cycles illegal, LO duty 31 to 66%): Q1 falls about 205 ps after the edge there and rst3 crossed mid-supply 180 ps later. The series pull-up is now regular-vt PMOS as strong as a 4 um series pair (below), which carry no voltage in power-down, where Q1 and Q3 are low, and the flop's rstb inverter has a 2 um NMOS. At ss_cold the flop's first-stage node then rises about 75 ps before the next edge, and `lo_recover` reads `at_speed_recovered = 1` at tt, ss_cold and ff_hot with the counter legal from the second edge. Copies of the seed-45, 148 and 156 decks with the 4 um single-branch gate, run at tt from their operating points and from 1001, entered the legal loop within two edges. With the final two-branch gate (below), `lo_recover` reads `at_speed_recovered = 1` at the three corners, at all seven crossings and in two fixed-seed samples at ss_cold. The gate copies on the other six flop outputs grew with it.
 
 **Rising-edge skew from the counter's correction gate.** With the larger correction gate, `lo_phases` read 4.4 ps of rising-edge skew peak to peak at ss_cold and 5.8 ps at ff, 1.62 V, 85 C (1.0 and 1.1 ps before), above the architecture's 5 ps budget, although `chain` still read 51.1 dB at tt. Flops 1 and 2 switched about 2.5 ps later than flops 3 and 4, on both outputs. The other six outputs carried gate copies with their channels tied to their sources, which have no Miller swing, and copies of whole gates, each output driving one input of a NOR whose output swings as rst3 does, only brought it to 5.5 ps. The asymmetry was in the gate itself: Q1 drove the PMOS next to vdda, whose gate sees the full swing against a fixed source, and Q3 the inner one, whose source follows. The pull-up is now two parallel branches of two 2 um devices, Q1 outside in one and inside in the other, and the copies on Q2 and Q4, Q1b and Q3b, and Q2b and Q4b are built the same way. `lo_phases` then reads 2.0 ps at ss_cold and 2.8 to 2.9 ps at the fast 1.62 V crossings. The remaining pattern still puts flops 1 and 2 about 1.2 ps after flops 3 and 4 and has not been traced.
 
