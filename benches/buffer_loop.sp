@@ -1,19 +1,21 @@
-Baseband buffer loop gain with the core load
+Baseband buffer loop gain with the core and driver load
+.param flo=250e6
 .include benches/sources.inc
+.include benches/offcore.inc
 
 * Supplies
 vdda vdda 0 {vdd}
 vclk vclk 0 {vclk}
 
-* Each case has its own bias, four buffers and the core with the LO held on lo0 to lo3.
+* Each case has its own bias, four buffers, the core with the LO held on lo0 to lo3,
+* and the enabled driver into its own off-core network.
 * The loop of xbuf_ip is broken at its inverting input by vinj, with DC closed.
 * Only a gate loads vinj, so voltage injection alone gives the loop gain.
-* The 10 pF capacitors stand for the driver's Cc and Cd. The sum nodes take their
-* DC level from the buffers through the core, as they do on the chip.
+* The sum nodes take their DC level from the buffers through the core, as they do on
+* the chip, since Cc and Cd block DC.
 
 * Top of the input range, I pair at 0.50 and 0.20 V
 xbias_t vdda ib_drv_t ib_ip_t ib_in_t ib_qp_t ib_qn_t vdda 0 bias
-xdrvload_t ib_drv_t ib_drv_t vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdac_ip_t bbi_p_t dac level=0.50
 xdac_in_t bbi_n_t dac level=0.20
 xdac_qp_t bbq_p_t dac level=0.35
@@ -33,12 +35,11 @@ rlo4_t lo4_t 0 50
 rlo5_t lo5_t 0 50
 rlo6_t lo6_t 0 50
 rlo7_t lo7_t 0 50
-csum_p_t sum_p_t 0 10p
-csum_n_t sum_n_t 0 10p
+xdriver_t sum_p_t sum_n_t rfout_t vdda ib_drv_t vdda 0 driver
+xoffcore_t rfout_t load_t 0 offcore fc={flo}
 
 * Middle of the input range, all inputs at 0.35 V
 xbias_m vdda ib_drv_m ib_ip_m ib_in_m ib_qp_m ib_qn_m vdda 0 bias
-xdrvload_m ib_drv_m ib_drv_m vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdac_ip_m bbi_p_m dac level=0.35
 xdac_in_m bbi_n_m dac level=0.35
 xdac_qp_m bbq_p_m dac level=0.35
@@ -59,8 +60,8 @@ rlo4_m lo4_m 0 50
 rlo5_m lo5_m 0 50
 rlo6_m lo6_m 0 50
 rlo7_m lo7_m 0 50
-csum_p_m sum_p_m 0 10p
-csum_n_m sum_n_m 0 10p
+xdriver_m sum_p_m sum_n_m rfout_m vdda ib_drv_m vdda 0 driver
+xoffcore_m rfout_m load_m 0 offcore fc={flo}
 
 .control
 set num_threads=1
@@ -81,26 +82,32 @@ let gt = db(tt)
 let gm = db(tm)
 let pt = 180 + 180/pi*cph(tt)
 let pm = 180 + 180/pi*cph(tm)
-let ugf_t = 0
-let ugf_m = 0
-let pm_t = 0
-let pm_m = 0
+
+* Preset every measure out of range, so a missed event is seen
+* A failed meas keeps the old value of its vector.
+let ugf_t = -1
+let ugf_m = -1
+let pm_t = -1000
+let pm_m = -1000
 meas ac ugf_t when gt=0 fall=1
 meas ac ugf_m when gm=0 fall=1
+if (ugf_t le 0) or (ugf_m le 0)
+  echo "buffer_loop: error: unity-gain crossing not found, no margin printed"
+  quit 1
+end
 meas ac pm_t find pt at=ugf_t
 meas ac pm_m find pm at=ugf_m
-let found = (ugf_t gt 0) and (ugf_m gt 0)
-if found
-  let pm_deg = pm_t
-  let ugf_mhz = ugf_t/1e6
-  if pm_m lt pm_t
-    let pm_deg = pm_m
-    let ugf_mhz = ugf_m/1e6
-  end
-else
-  echo "unity-gain crossing not found"
-  let pm_deg = -999
-  let ugf_mhz = 0
+if (pm_t lt -900) or (pm_m lt -900)
+  echo "buffer_loop: error: phase at the crossing not read, no margin printed"
+  quit 1
+end
+
+* Keep the worse case
+let pm_deg = pm_t
+let ugf_mhz = ugf_t/1e6
+if pm_m lt pm_t
+  let pm_deg = pm_m
+  let ugf_mhz = ugf_m/1e6
 end
 let dc_gain_db = gt[0]
 if gm[0] lt gt[0]

@@ -1,6 +1,8 @@
-Baseband buffer input sweep and tone with the core load
+Baseband buffer input sweep and tone with the core and driver load
 .include benches/sources.inc
+.include benches/offcore.inc
 .param fbb=15.625e6
+.param flo=250e6
 
 * Supplies, the I buffers on their own source for their current
 vdda vdda 0 {vdd}
@@ -18,7 +20,6 @@ xdac_qn bbq_n dac level=0.35 peak=0.15 freq={fbb} phase=180
 
 * Bias, buffers and core with the LO held on lo0 to lo3
 xbias vdda ib_drv ib_ip ib_in ib_qp ib_qn vdda 0 bias
-xdrvload ib_drv ib_drv vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xbuf_ip bbi_p bb_ip bb_ip vdda_i ib_ip vdda_i 0 bbbuf
 xbuf_in bbi_n bb_in bb_in vdda_i ib_in vdda_i 0 bbbuf
 xbuf_qp bbq_p bb_qp bb_qp vdda ib_qp vdda 0 bbbuf
@@ -32,10 +33,12 @@ rlo4 lo4 0 50
 rlo5 lo5 0 50
 rlo6 lo6 0 50
 rlo7 lo7 0 50
-* The driver's Cc and Cd, 10 pF each. The sum nodes take their DC level from the
-* buffers through the core, as they do on the chip.
-csum_p sum_p 0 10p
-csum_n sum_n 0 10p
+
+* Driver, enabled, into the off-core network
+* The sum nodes take their DC level from the buffers through the core, as they do on
+* the chip, since Cc and Cd block DC.
+xdriver sum_p sum_n rfout vdda ib_drv vdda 0 driver
+xoffcore rfout load 0 offcore fc={flo}
 
 .control
 set num_threads=1
@@ -49,6 +52,10 @@ echo "power_mw = $&power_mw"
 save v(dac_ip) v(dac_in) v(bb_ip) v(bb_in) v(xbuf_ip.vbuf) v(xbuf_in.vbuf) v(xbuf_ip.tail) v(xbuf_in.tail) @m.xbuf_ip.xtail.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf_ip.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xbuf_in.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 dc vdac_ip 0.2 0.5 0.005
 let last = length(v(dac_ip)) - 1
+if last ne 60
+  echo "buffer_sweep: error: the input sweep did not finish, no figure printed"
+  quit 1
+end
 
 * Read the tail at its worst point and the follower error at both ends
 let vds_ip = v(xbuf_ip.vbuf) - v(xbuf_ip.tail)
@@ -85,6 +92,10 @@ save v(bb_ip) v(bb_in) v(fbb_probe)
 tran 50p 192n 64n 50p
 let fbb = v(fbb_probe)[0]
 let n = length(time) - 1
+if abs(time[n] - 192e-9) gt 1e-12
+  echo "buffer_sweep: error: the tone run did not reach its end, no figure printed"
+  quit 1
+end
 let t = time[0,n]
 let vo = v(bb_ip)[0,n]
 let h = vector(5)

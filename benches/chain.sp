@@ -1,8 +1,9 @@
 gosweave chain, quadrature tone at LO/16
 .param flo=250e6
 .param fbb={flo/16}
-.param settle=100n
+.param settle=200n
 .param windows=1
+.param release=2n
 .param bb_cm=0.35
 .param bb_pk=0.15
 
@@ -11,12 +12,6 @@ gosweave chain, quadrature tone at LO/16
 .include benches/offcore.inc
 .include benches/sources.inc
 
-* Operating point: 1 Tohm from every node to ground helps gmin stepping converge. A
-* transient operating point at ss with vdda 1.62 V and vclk 1.98 V left sum_p at 0.79 V
-* and the output's DC still 0.13 V high after 100 ns (HR3 36.4 dB). Many runs still fall
-* back to it. The shunt draws under 2 pA a node.
-.option rshunt=1e12
-
 * Supplies
 vdda vdda 0 {vdd}
 vclk vclk 0 {vclk}
@@ -24,27 +19,42 @@ vclk vclk 0 {vclk}
 * Clock at eight times LO
 xclock clk_p clk_n clock_source freq={8*flo}
 
-* Baseband DAC: I = cos, Q = -sin puts the tone on LO + fbb
-xdac_ip bbi_p dac level={bb_cm} peak={bb_pk} freq={fbb} phase=90
-xdac_in bbi_n dac level={bb_cm} peak={bb_pk} freq={fbb} phase=270
-xdac_qp bbq_p dac level={bb_cm} peak={bb_pk} freq={fbb} phase=180
-xdac_qn bbq_n dac level={bb_cm} peak={bb_pk} freq={fbb} phase=0
+* Baseband DAC: I = -cos and Q = sin put the tone on LO + fbb
+* Each sine starts from the common mode, Q at time zero and I a quarter period later, so
+* the operating point has every baseband node at 0.35 V and the sum nodes at their
+* running mean whatever the LO state. A tone already at full scale there left sum_p and
+* sum_n 60 mV apart at ss_cold, charged into Cc and Cd.
+xdac_ip bbi_p dac level={bb_cm} peak={bb_pk} freq={fbb} phase=0 delay={0.25/fbb}
+xdac_in bbi_n dac level={bb_cm} peak={bb_pk} freq={fbb} phase=180 delay={0.25/fbb}
+xdac_qp bbq_p dac level={bb_cm} peak={bb_pk} freq={fbb} phase=0
+xdac_qn bbq_n dac level={bb_cm} peak={bb_pk} freq={fbb} phase=180
 
-* Macro with its enables held at vdda, and the off-core network
-xdut clk_p clk_n bbi_p bbi_n bbq_p bbq_n rfout vdda vdda vdda vdda vdda vclk 0 upconverter
+* Counter released from reset after the operating point
+* With the counter running at time zero ngspice found no operating point and fell back
+* to a transient one, which left Cc charged about 75 mV away from its running level. In
+* reset every LO phase is static and the operating point converges.
+vrun run_src 0 pwl(0 0 {release} 0 {release + 200p} {vdd})
+rrun run_src cnt_run 1k
+
+* Macro with its other enables held at vdda, and the off-core network
+xdut clk_p clk_n bbi_p bbi_n bbq_p bbq_n rfout vdda cnt_run vdda vdda vdda vclk 0 upconverter
 xoffcore rfout load 0 offcore fc={flo}
 
 * Record values for .control
 vfbb fbb_probe 0 {fbb}
+vflo flo_probe 0 {flo}
 
-* Cap the step at 4 ps. Halving it moved HR3, HR5 and pout by under 0.05 dB at tt.
-.tran 1p {settle + windows/fbb} {settle - 1n} 4p
+* Cap the step at a thousandth of an LO period, 4 ps at 250 MHz
+
+* KLU solves these decks about a fifth faster than the default, with the same figures
+.option klu
+.tran 1p {settle + windows/fbb} {settle - 2/flo} {1/(1000*flo)}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(load) i(vdda) i(vclk) v(vdda) v(vclk) v(fbb_probe)
+save v(rfout) v(load) i(vdda) i(vclk) v(vdda) v(vclk) v(fbb_probe) v(flo_probe)
 run
 
 * Supply power over the last window
@@ -68,7 +78,9 @@ echo "idda_ma = $&idda_ma"
 echo "rfout_dc_mv = $&rfout_dc_mv"
 
 * Hand the window to the harmonic read-out
-echo "fbb_hz = $&fbb" > wave_info.txt
+let flo = v(flo_probe)[0]
+echo "flo_hz = $&flo" > wave_info.txt
+echo "fbb_hz = $&fbb" >> wave_info.txt
 wrdata wave.dat v(rfout) v(load)
 .endc
 .end

@@ -1,7 +1,7 @@
 gosweave core alone, harmonic rejection with bench LO phases
 .param flo=250e6
 .param fbb={flo/16}
-.param settle=100n
+.param settle=200n
 .param bb_cm=0.35
 .param bb_pk=0.15
 .param lo_edge=35p
@@ -35,19 +35,27 @@ xlo7 lo7 lo_phase level={vclk} freq={flo} index=7 edge={lo_edge} ohm={lo_ohm} ex
 
 .include benches/core_load.inc
 
-.tran 1p {settle + 1/fbb} {settle - 1n} 4p
+* Record values for .control
+vflo flo_probe 0 {flo}
+
+
+* KLU solves these decks about a fifth faster than the default, with the same figures
+.option klu
+.tran 1p {settle + 1/fbb} {settle - 2/flo} {1/(1000*flo)}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(load) i(vsense_p) i(vsense_n) v(fbb_probe)
+save v(rfout) v(load) i(vsense_p) i(vsense_n) v(fbb_probe) v(flo_probe)
 run
 
 * Hand the window to the harmonic read-out
 let fbb = v(fbb_probe)[0]
 let core_i = (i(vsense_p) - i(vsense_n))/2
-echo "fbb_hz = $&fbb" > wave_info.txt
+let flo = v(flo_probe)[0]
+echo "flo_hz = $&flo" > wave_info.txt
+echo "fbb_hz = $&fbb" >> wave_info.txt
 wrdata wave.dat v(rfout) v(load) core_i
 .endc
 .end

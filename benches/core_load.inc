@@ -1,10 +1,12 @@
 * Core surroundings for the core benches
 
-* Stiff baseband, I = cos and Q = -sin for LO + fbb
-vbb_ip bbs_ip 0 sin({bb_cm} {bb_pk} {fbb} 0 0 90)
-vbb_in bbs_in 0 sin({bb_cm} {bb_pk} {fbb} 0 0 270)
-vbb_qp bbs_qp 0 sin({bb_cm} {bb_pk} {fbb} 0 0 180)
-vbb_qn bbs_qn 0 sin({bb_cm} {bb_pk} {fbb} 0 0 0)
+* Stiff baseband, I = -cos and Q = sin for LO + fbb
+* Each sine starts from the common mode, Q at time zero and I a quarter period later, so
+* the operating point has the sum nodes at their running mean.
+vbb_ip bbs_ip 0 sin({bb_cm} {bb_pk} {fbb} {0.25/fbb} 0 0)
+vbb_in bbs_in 0 sin({bb_cm} {bb_pk} {fbb} {0.25/fbb} 0 180)
+vbb_qp bbs_qp 0 sin({bb_cm} {bb_pk} {fbb} 0 0 0)
+vbb_qn bbs_qn 0 sin({bb_cm} {bb_pk} {fbb} 0 0 180)
 rbb_ip bbs_ip bb_ip 10
 rbb_in bbs_in bb_in 10
 rbb_qp bbs_qp bb_qp 10

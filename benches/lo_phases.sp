@@ -4,14 +4,12 @@ Eight-phase LO path, phases and edges
 
 .include spice/johnson.spice
 .include benches/sources.inc
+.include benches/lo_path.inc
 
 * Supplies, the clock buffer on its own source to split the vdda power
 vdda vdda 0 {vdd}
 vdda_ck vdda_ck 0 {vdd}
 vclk vclk 0 {vclk}
-
-* Clock at eight times LO
-xclock clk_p clk_n clock_source freq={8*flo}
 
 * Enables, bias_en from the start and cnt_run after 2 ns
 ven en_src 0 {vdd}
@@ -19,46 +17,9 @@ ren en_src en 50
 vrun run_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rrun run_src run 50
 
-* Clock buffer, counter and drivers
-xclkbuf clk_p clk_n en ck vdda_ck 0 clkbuf
-xcounter ck run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson
-xlodrv0 ph4 run 0 lo0 vclk 0 lodrv
-xlodrv1 ph5 run 0 lo1 vclk 0 lodrv
-xlodrv2 ph6 run 0 lo2 vclk 0 lodrv
-xlodrv3 ph7 run 0 lo3 vclk 0 lodrv
-xlodrv4 ph0 run vdda lo4 vclk 0 lodrv
-xlodrv5 ph1 run vdda lo5 vclk 0 lodrv
-xlodrv6 ph2 run vdda lo6 vclk 0 lodrv
-xlodrv7 ph3 run vdda lo7 vclk 0 lodrv
-
-* Core as the drivers' load, baseband and sum nodes held at 0.35 V
-xcore lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_ip bb_in bb_qp bb_qn sum_p sum_n 0 core
-vcm cm 0 0.35
-rbb_ip cm bb_ip 200
-rbb_in cm bb_in 200
-rbb_qp cm bb_qp 200
-rbb_qn cm bb_qn 200
-rsum_p cm sum_p 200
-rsum_n cm sum_n 200
-
-* Wire load estimates, as in the upconverter
-cw_ck ck 0 15f
-cw_ph0 ph0 0 10f
-cw_ph1 ph1 0 10f
-cw_ph2 ph2 0 10f
-cw_ph3 ph3 0 10f
-cw_ph4 ph4 0 10f
-cw_ph5 ph5 0 10f
-cw_ph6 ph6 0 10f
-cw_ph7 ph7 0 10f
-cw_lo0 lo0 0 30f
-cw_lo1 lo1 0 30f
-cw_lo2 lo2 0 30f
-cw_lo3 lo3 0 30f
-cw_lo4 lo4 0 30f
-cw_lo5 lo5 0 30f
-cw_lo6 lo6 0 30f
-cw_lo7 lo7 0 30f
+* LO path with the core as its load
+xlo en run ck ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdda_ck vdda vclk 0 lo_path freq={flo}
+xload lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 lo_load
 
 * Record values for .control
 vflo flo_probe 0 {flo}
@@ -174,6 +135,16 @@ let tfe = tfe - mean(tfe)
 let skew_ps = 1e12*vecmax(abs(te))
 let skew_pp_ps = 1e12*(vecmax(te) - vecmin(te))
 let skew_fall_ps = 1e12*vecmax(abs(tfe))
+
+* Worst of all sixteen edges against its slot
+let edges = vector(16)
+let k = 0
+while k < 8
+  let edges[k] = te[k]
+  let edges[k + 8] = tfe[k]
+  let k = k + 1
+end
+let edge_skew_ps = 1e12*vecmax(abs(edges))
 let k = 0
 foreach net lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
   let ek = te[k]*1e12
@@ -202,6 +173,9 @@ echo "duty_err_max = $&duty_err_max"
 echo "skew_ps = $&skew_ps"
 echo "skew_pp_ps = $&skew_pp_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
+if failures = 0
+  echo "edge_skew_ps = $&edge_skew_ps"
+end
 echo "clkbuf_mw = $&clkbuf_mw"
 echo "counter_mw = $&counter_mw"
 echo "vdda_mw = $&vdda_mw"

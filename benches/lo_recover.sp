@@ -15,50 +15,7 @@ Eight-phase LO path, recovery from an illegal counter state, at speed, and from 
 
 .include spice/johnson.spice
 .include benches/sources.inc
-
-* LO path with its real loads
-* buf_en takes the place of bias_en, which enables the clock buffer in the macro, and run of cnt_run.
-.subckt lo_path clk_p clk_n buf_en run vdda vclk
-xclkbuf clk_p clk_n buf_en ck vdda 0 clkbuf
-xcounter ck run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson
-xlodrv0 ph4 run 0 lo0 vclk 0 lodrv
-xlodrv1 ph5 run 0 lo1 vclk 0 lodrv
-xlodrv2 ph6 run 0 lo2 vclk 0 lodrv
-xlodrv3 ph7 run 0 lo3 vclk 0 lodrv
-xlodrv4 ph0 run vdda lo4 vclk 0 lodrv
-xlodrv5 ph1 run vdda lo5 vclk 0 lodrv
-xlodrv6 ph2 run vdda lo6 vclk 0 lodrv
-xlodrv7 ph3 run vdda lo7 vclk 0 lodrv
-
-* Core as the drivers' load, baseband and sum nodes held at 0.35 V
-xcore lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_ip bb_in bb_qp bb_qn sum_p sum_n 0 core
-vcm cm 0 0.35
-rbb_ip cm bb_ip 200
-rbb_in cm bb_in 200
-rbb_qp cm bb_qp 200
-rbb_qn cm bb_qn 200
-rsum_p cm sum_p 200
-rsum_n cm sum_n 200
-
-* Wire load estimates, as in the upconverter
-cw_ck ck 0 15f
-cw_ph0 ph0 0 10f
-cw_ph1 ph1 0 10f
-cw_ph2 ph2 0 10f
-cw_ph3 ph3 0 10f
-cw_ph4 ph4 0 10f
-cw_ph5 ph5 0 10f
-cw_ph6 ph6 0 10f
-cw_ph7 ph7 0 10f
-cw_lo0 lo0 0 30f
-cw_lo1 lo1 0 30f
-cw_lo2 lo2 0 30f
-cw_lo3 lo3 0 30f
-cw_lo4 lo4 0 30f
-cw_lo5 lo5 0 30f
-cw_lo6 lo6 0 30f
-cw_lo7 lo7 0 30f
-.ends lo_path
+.include benches/lo_path.inc
 
 * Supplies
 vdda vdda 0 {vdd}
@@ -70,13 +27,21 @@ ren en_src en 50
 vrun run_src 0 pwl(0 0 {run_late} 0 {run_late + 100p} {vdd})
 rrun run_src run_late 50
 
-* Both copies, each with its own clock at eight times LO, idle at its common mode until it starts
-xclock_illegal clk_p_illegal clk_n_illegal clock_source freq={8*flo} delay={start_illegal}
-xillegal clk_p_illegal clk_n_illegal en en vdda vclk lo_path
-xclock_late clk_p_late clk_n_late clock_source freq={8*flo} delay={start_late}
-xlate clk_p_late clk_n_late en run_late vdda vclk lo_path
-xclock_atspeed clk_p_atspeed clk_n_atspeed clock_source freq={8*flo} delay={start_illegal}
-xatspeed clk_p_atspeed clk_n_atspeed en en vdda vclk lo_path
+* Three copies of the LO path, each with the core as its load and its own clock at eight
+* times LO, idle at its common mode until it starts
+* bias_en, which enables the clock buffer in the macro, comes from en.
+xillegal en en illegal_ck illegal_ph0 illegal_ph1 illegal_ph2 illegal_ph3 illegal_ph4 illegal_ph5 illegal_ph6 illegal_ph7
++ illegal_lo0 illegal_lo1 illegal_lo2 illegal_lo3 illegal_lo4 illegal_lo5 illegal_lo6 illegal_lo7
++ vdda vdda vclk 0 lo_path freq={flo} delay={start_illegal}
+xload_illegal illegal_lo0 illegal_lo1 illegal_lo2 illegal_lo3 illegal_lo4 illegal_lo5 illegal_lo6 illegal_lo7 0 lo_load
+xlate en run_late late_ck late_ph0 late_ph1 late_ph2 late_ph3 late_ph4 late_ph5 late_ph6 late_ph7
++ late_lo0 late_lo1 late_lo2 late_lo3 late_lo4 late_lo5 late_lo6 late_lo7
++ vdda vdda vclk 0 lo_path freq={flo} delay={start_late}
+xload_late late_lo0 late_lo1 late_lo2 late_lo3 late_lo4 late_lo5 late_lo6 late_lo7 0 lo_load
+xatspeed en en atspeed_ck atspeed_ph0 atspeed_ph1 atspeed_ph2 atspeed_ph3 atspeed_ph4 atspeed_ph5 atspeed_ph6 atspeed_ph7
++ atspeed_lo0 atspeed_lo1 atspeed_lo2 atspeed_lo3 atspeed_lo4 atspeed_lo5 atspeed_lo6 atspeed_lo7
++ vdda vdda vclk 0 lo_path freq={flo} delay={start_illegal}
+xload_atspeed atspeed_lo0 atspeed_lo1 atspeed_lo2 atspeed_lo3 atspeed_lo4 atspeed_lo5 atspeed_lo6 atspeed_lo7 0 lo_load
 
 * Start the illegal copy in Q1..Q4 = 0100, with its clock buffer resting low
 .ic v(xillegal.xcounter.xff1.q_z)={vdd} v(xillegal.xcounter.xff1.b_z)=0 v(xillegal.xcounter.q1)=0 v(xillegal.xcounter.qb1)={vdd}
@@ -105,9 +70,9 @@ vts_atspeed start_atspeed_probe 0 {start_illegal}
 .control
 set num_threads=1
 foreach copy illegal late atspeed
-  save v(x{$copy}.ck) v(x{$copy}.xcounter.q1) v(x{$copy}.xcounter.q2) v(x{$copy}.xcounter.q3) v(x{$copy}.xcounter.q4)
-  save v(x{$copy}.lo0) v(x{$copy}.lo1) v(x{$copy}.lo2) v(x{$copy}.lo3)
-  save v(x{$copy}.lo4) v(x{$copy}.lo5) v(x{$copy}.lo6) v(x{$copy}.lo7)
+  save v({$copy}_ck) v(x{$copy}.xcounter.q1) v(x{$copy}.xcounter.q2) v(x{$copy}.xcounter.q3) v(x{$copy}.xcounter.q4)
+  save v({$copy}_lo0) v({$copy}_lo1) v({$copy}_lo2) v({$copy}_lo3)
+  save v({$copy}_lo4) v({$copy}_lo5) v({$copy}_lo6) v({$copy}_lo7)
 end
 save v(vdda) v(vclk) v(flo_probe) v(cycles_probe) v(tolerance_probe) v(start_illegal_probe) v(start_late_probe) v(start_atspeed_probe)
 run
@@ -161,7 +126,7 @@ foreach copy illegal late atspeed
     let ts = tstart - tck
     if n > 0
       let te = -1
-      meas tran te when v(x{$copy}.ck)=$&vh rise=$&n td=$&tstart
+      meas tran te when v({$copy}_ck)=$&vh rise=$&n td=$&tstart
       if te < 0
         echo "clock edge $&n not found"
         let failures = failures + 1
@@ -211,11 +176,11 @@ foreach copy illegal late atspeed
     let tr1 = -1
     let tr2 = -1
     let tf1 = -1
-    meas tran tr1 when v(x{$copy}.{$net})=$&vlh rise=1 td=$&tend
-    meas tran tr2 when v(x{$copy}.{$net})=$&vlh rise=2 td=$&tend
+    meas tran tr1 when v({$copy}_{$net})=$&vlh rise=1 td=$&tend
+    meas tran tr2 when v({$copy}_{$net})=$&vlh rise=2 td=$&tend
     if tr1 > 0
       let ta = tr1
-      meas tran tf1 when v(x{$copy}.{$net})=$&vlh fall=1 td=$&ta
+      meas tran tf1 when v({$copy}_{$net})=$&vlh fall=1 td=$&ta
     end
     if tr1 < 0 or tr2 < 0 or tf1 < 0
       echo "duty measure failed on $net"

@@ -9,10 +9,17 @@ rn n_src clk_n 50
 .ends clock_source
 
 * Baseband DAC output through 1 kohm, a tone or a DC level
-.subckt dac out params: level=0.35 peak=0 freq=15.625e6 phase=0
-vdac src 0 sin({level} {peak} {freq} 0 0 {phase})
+* Before the delay the output holds level + peak sin(phase).
+.subckt dac out params: level=0.35 peak=0 freq=15.625e6 phase=0 delay=0
+vdac src 0 sin({level} {peak} {freq} {delay} 0 {phase})
 rdac src out 1k
 .ends dac
+
+* Baseband DAC output through 1 kohm, stepping from the common mode to a DC level
+.subckt dac_step out params: level=0.35 start=0.35 at=2n
+vdac src 0 pwl(0 {start} {at} {start} {at + 1n} {level})
+rdac src out 1k
+.ends dac_step
 
 * CMOS clock at vdda with 100 ps edges from 50 ohm
 .subckt logic_clock out params: period=15.625n delay=0

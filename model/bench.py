@@ -63,7 +63,7 @@ def run_spice(folder, name, text):
 def chain_parameters():
     """Values of the chain deck's .param lines that the run's environment sets."""
     overrides = {}
-    for name in ("flo", "settle", "windows", "bb_cm", "bb_pk"):
+    for name in decks.chain_parameter_names():
         value = os.environ.get("SIGNOFF_" + name.upper())
         if value:
             overrides[name] = value
@@ -146,12 +146,8 @@ def parameters(folder, netlist, vclk):
     period = 1.0 / (hrmodel.PERIODS * fbb)
     names, data = records.read_wave(os.path.join(folder, "wave.dat"))
     unit = netlist[sorted(netlist)[0]]
-    phases = measure.lo_phases(names, data, period, vclk)
+    phases, conductance = measure.lo_record(os.path.join(folder, "lo.dat"), netlist, period, vclk)
     units = measure.unit_resistance(os.path.join(folder, "units.txt"))
-    conductance = {}
-    for name, wiring in netlist.items():
-        resistor = sum(1.0 / ohm for ohm in units.get(name, [math.inf]))
-        conductance[name] = measure.switch_conductance(names, data, period, wiring, resistor, vclk)
     baseband = measure.baseband_tones(names, data, period, core_netlist.BASEBAND_NODES)
     capacitance = measure.branch_capacitance(os.path.join(folder, "branch_farad.txt"))
     scale = core_netlist.UNIT_WIDTH / unit.unit_width
@@ -167,7 +163,7 @@ def evaluate(folder, netlist, vclk):
     chain = harmonics.analyse("chain", folder)
     core, phases, baseband, transfer, period = parameters(folder, netlist, vclk)
     say("solving the model")
-    model, _, _ = hrmodel.predict(core, phases, baseband, transfer, period, steps=STEPS)
+    model = hrmodel.predict(core, phases, baseband, transfer, period, steps=STEPS)
     figures = {
         "hr_error_db": hr_error(model["hr_db"], chain["hr_db"]),
         "model_hr_db": model["hr_db"],
@@ -178,6 +174,7 @@ def evaluate(folder, netlist, vclk):
         "chain_hr3_db": chain["hr3_db"],
         "chain_hr5_db": chain["hr5_db"],
         "chain_image_db": chain["image_db"],
+        "chain_drift_mv": chain["drift_mv"],
     }
     figures.update(edge_figures(phases, period))
     for name, value in figures.items():

@@ -1,6 +1,7 @@
 """Decks of the model bench"""
 
 import os
+import re
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
@@ -16,54 +17,93 @@ def absolute_includes(lines):
     out = []
     for line in lines:
         words = line.split()
-        if words and words[0].lower() == ".include" and len(words) == 2:
+        if words and words[0].lower() in (".include", ".inc", ".lib") and len(words) in (2, 3):
             path = words[1].strip("\"'")
             if not os.path.isabs(path):
                 path = os.path.join(ROOT, path)
             if not os.path.isfile(path):
                 raise DeckError(f"missing include {path}")
-            line = f".include {path}"
+            line = " ".join([words[0], path] + words[2:])
         out.append(line)
     return out
 
 
-def chain_circuit(path=None, overrides=None):
-    """The chain bench's circuit and analysis lines, without its title and control block.
+PARAMETER = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
 
-    overrides replaces the value of a .param line, as a row's parameter would.
-    """
-    path = path or os.path.join(ROOT, "benches", "chain.sp")
-    overrides = dict(overrides or {})
+
+def parameters(line):
+    """Name and value text of each assignment on a .param line, in order."""
+    words = line.split(";", 1)[0].split(None, 1)
+    if not words or words[0].lower() != ".param":
+        return []
+    return [(match.group(1).lower(), match.group(2)) for match in PARAMETER.finditer(words[1] if len(words) > 1 else "")]
+
+
+def deck_lines(path):
+    """The deck's lines after its title up to its .control block, continuation lines joined."""
     with open(path) as handle:
         lines = handle.read().splitlines()
     body = []
     for line in lines[1:]:
-        if line.strip().lower().startswith(".control"):
-            break
         words = line.split()
-        if len(words) == 2 and words[0].lower() == ".param" and "=" in words[1]:
-            name = words[1].split("=", 1)[0].lower()
-            if name in overrides:
-                line = f".param {name}={overrides.pop(name)}"
-        body.append(line)
-    else:
+        head = words[0].lower() if words else ""
+        if head in (".control", ".end"):
+            return body, head == ".control"
+        owners = [index for index, text in enumerate(body) if text.strip() and not text.lstrip().startswith("*")]
+        if line.startswith("+") and owners:
+            body[owners[-1]] += " " + line[1:].strip()
+        else:
+            body.append(line)
+    return body, False
+
+
+def chain_circuit(path=None, overrides=None):
+    """The chain bench's circuit and analysis lines, without its title, saves and control block.
+
+    overrides replaces the value of a .param assignment, as a row's parameter would.
+    """
+    path = path or os.path.join(ROOT, "benches", "chain.sp")
+    overrides = {name.lower(): value for name, value in (overrides or {}).items()}
+    body, control = deck_lines(path)
+    if not control:
         raise DeckError(f"{path} has no .control block")
-    if overrides:
-        raise DeckError(f"{path} has no .param line for {', '.join(sorted(overrides))}")
-    if not any(line.lower().startswith(".tran") for line in body):
+    out = []
+    found = set()
+    for line in body:
+        words = line.split()
+        head = words[0].lower() if words else ""
+
+        # Own saves only, so the records stay the model's
+        if head == ".save":
+            continue
+        assignments = parameters(line)
+        if assignments and any(name in overrides for name, _ in assignments):
+            found.update(name for name, _ in assignments if name in overrides)
+            line = ".param " + " ".join(f"{name}={overrides.get(name, value)}" for name, value in assignments)
+        out.append(line)
+    missing = sorted(set(overrides) - found)
+    if missing:
+        raise DeckError(f"{path} has no .param for {', '.join(missing)}")
+    if not any(line.split() and line.split()[0].lower() == ".tran" for line in out):
         raise DeckError(f"{path} has no .tran line")
-    return absolute_includes(body)
+    return absolute_includes(out)
+
+
+def chain_parameter_names(path=None):
+    path = path or os.path.join(ROOT, "benches", "chain.sp")
+    body, _ = deck_lines(path)
+    return [name for line in body for name, _ in parameters(line)]
 
 
 def chain_value(name, path=None):
     """A numeric .param of the chain bench, such as flo."""
     path = path or os.path.join(ROOT, "benches", "chain.sp")
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith(name + "="):
+    body, _ = deck_lines(path)
+    for line in body:
+        for found, value in parameters(line):
+            if found == name.lower():
                 try:
-                    return float(words[1].split("=", 1)[1])
+                    return float(value)
                 except ValueError:
                     break
     raise DeckError(f"{path} gives no numeric .param {name}")
@@ -91,32 +131,60 @@ def unit_echo(branches, prefix, target="units.txt"):
     return lines
 
 
+def lo_record(branches, lo_prefix, core_prefix, target="lo.dat"):
+    """Control lines that save and write the LO phases and each branch's switch conductance.
+
+    Every model run writes this record the same way: columns lo0 to lo7, and g_BRANCH_NODE,
+    the summed gds of the branch's switches towards each sum node, on the run's time base.
+    Returns the save lines and the lines that write the record after the run.
+    """
+    saves = [f"v({lo_prefix}{node})" for node in LO_NODES]
+    writes = [f"let {node} = v({lo_prefix}{node})" for node in LO_NODES]
+    columns = list(LO_NODES)
+    for name, branch in sorted(branches.items()):
+        for node in ("sum_p", "sum_n"):
+            terms = [f"@m.{core_prefix}.{device}.m{branch.switch_model}[gds]" for device in branch.switches[node]]
+            saves += terms
+            writes.append(f"let g_{name}_{node} = " + " + ".join(terms))
+            columns.append(f"g_{name}_{node}")
+    lines = ["save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
+    return lines, writes + [f"wrdata {target} " + " ".join(columns)]
+
+
 def chain_deck(header, netlist, branches, overrides=None,
                title="gosweave model bench, chain with edge and branch records"):
     """The chain bench's circuit with the records the model reads, from the same run."""
     top = "xdut"
-    lo = [f"v({top}.{node})" for node in LO_NODES]
-    baseband = [f"v({top}.{node})" for node in BASEBAND_NODES]
-    sums = [f"v({top}.sum_p)", f"v({top}.sum_n)"]
-    branch_nodes = [f"v({top}.xcore.{name})" for name in sorted(branches)]
-    wave = ["v(rfout)", "v(load)"] + lo + sums + baseband + branch_nodes
+    wave = ["v(rfout)", "v(load)"] + [f"v({top}.{node})" for node in BASEBAND_NODES]
+    saves, writes = lo_record(branches, f"{top}.", f"{top}.xcore")
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += chain_circuit(overrides=overrides)
     lines += [
+        "",
+        "* LO and tone frequencies for the read-out",
+        "vmodel_flo model_flo 0 {flo}",
+        "vmodel_fbb model_fbb 0 {fbb}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(wave + ["v(fbb_probe)"]),
+        "save " + " ".join(wave + ["v(model_flo)", "v(model_fbb)"]),
+    ]
+    lines += saves
+    lines += [
         "run",
         "",
         "* Hand the window to the read-out",
-        "let fbb = v(fbb_probe)[0]",
-        'echo "fbb_hz = $&fbb" > wave_info.txt',
+        "let flo = v(model_flo)[0]",
+        "let fbb = v(model_fbb)[0]",
+        'echo "flo_hz = $&flo" > wave_info.txt',
+        'echo "fbb_hz = $&fbb" >> wave_info.txt',
         "wrdata wave.dat " + " ".join(wave),
         "",
-        "* Resistor units as drawn in this run",
+        "* LO edges and switch conductances",
     ]
+    lines += writes
+    lines += ["", "* Resistor units as drawn in this run"]
     lines += unit_echo(branches, f"{top}.xcore")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -274,15 +342,18 @@ def lo_path_deck(header, netlist, branches, flo, settle, periods, step=10e-12,
                  title="gosweave model yield sample, LO path with the core as its load"):
     """The LO path of the upconverter driving the core, baseband and sum nodes at 0.35 V.
 
-    Each switch's channel conductance is recorded through the run, so each branch's switch
-    conductance comes from the same run as the LO edges. The resistor units are read as drawn.
+    It writes the same LO record as the chain deck, so its edges and switch conductances are
+    read by the same functions. The resistor units are read as drawn.
     """
+    saves, writes = lo_record(branches, "", "xload.xcore")
+    stop = settle + periods / flo
     lines = [
         title,
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'spice', 'johnson.spice')}",
         f".include {os.path.join(ROOT, 'benches', 'sources.inc')}",
+        f".include {os.path.join(ROOT, 'benches', 'lo_path.inc')}",
         f".param flo={flo:.9e}",
         "",
         "* Supplies",
@@ -295,28 +366,10 @@ def lo_path_deck(header, netlist, branches, flo, settle, periods, step=10e-12,
         "vrun run_src 0 pwl(0 0 1n 0 1.1n {vdd})",
         "rrun run_src run 50",
         "",
-        "* LO path as in the upconverter",
-        "xclock clk_p clk_n clock_source freq={8*flo}",
-        "xclkbuf clk_p clk_n vdda ck vdda 0 clkbuf",
-        "xcounter ck run ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda 0 johnson",
-    ]
-    for k in range(8):
-        source = (k + 4) % 8
-        rest = "vdda" if k >= 4 else "0"
-        lines.append(f"xlodrv{k} ph{source} run {rest} lo{k} vclk 0 lodrv")
-    lines += ["", "* Wire load estimates, as in the upconverter", "cw_ck ck 0 15f"]
-    lines += [f"cw_ph{k} ph{k} 0 10f" for k in range(8)]
-    lines += [f"cw_lo{k} lo{k} 0 30f" for k in range(8)]
-    lines += [
-        "",
-        "* Core, baseband and sum nodes held at 0.35 V",
-        "xcore lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb_ip bb_in bb_qp bb_qn sum_p sum_n 0 core",
-        "vcm cm 0 0.35",
-    ]
-    for node in BASEBAND_NODES + ["sum_p", "sum_n"]:
-        lines.append(f"r{node} cm {node} 200")
-    stop = settle + periods / flo
-    lines += [
+        "* LO path with the core as its load",
+        "xlo vdda run ck ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdda vdda vclk 0 lo_path"
+        " freq={flo}",
+        "xload lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 0 lo_load",
         "",
         "* A 10 ps step cap kept the edge times within 0.05 ps of a 4 ps run. 20 ps moved them",
         "* by up to 10 ps.",
@@ -327,24 +380,10 @@ def lo_path_deck(header, netlist, branches, flo, settle, periods, step=10e-12,
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    conductances = []
-    saves = [f"v({node})" for node in LO_NODES]
-    for name, branch in sorted(branches.items()):
-        for node in ("sum_p", "sum_n"):
-            terms = [f"@m.xcore.{device}.m{branch.switch_model}[gds]" for device in branch.switches[node]]
-            saves += terms
-            conductances.append((f"g_{name}_{node}", terms))
-    for start in range(0, len(saves), 16):
-        lines.append("save " + " ".join(saves[start:start + 16]))
-    lines += ["run", ""]
-    for vector, terms in conductances:
-        lines.append(f"let {vector} = " + " + ".join(terms))
-    lines += [
-        "wrdata lo.dat " + " ".join(f"v({node})" for node in LO_NODES),
-        "wrdata switch_gds.dat " + " ".join(vector for vector, _ in conductances),
-        "",
-        "* Resistor units as drawn in this run",
-    ]
-    lines += unit_echo(branches, "xcore")
+    lines += saves
+    lines += ["run", "", "* LO edges and switch conductances"]
+    lines += writes
+    lines += ["", "* Resistor units as drawn in this run"]
+    lines += unit_echo(branches, "xload.xcore")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -91,25 +91,6 @@ class Phase:
         return np.interp((time - start) % period, points, values, period=period)
 
 
-def ideal_phases(period, high=1.8, transition=0.0, levels=None, delays=None, widths=None):
-    """Eight phases one eighth of a period apart, 50% duty, linear edges of the given duration.
-
-    delays shifts both edges of a phase, widths adds to its high time (both s, by phase).
-    """
-    levels = np.linspace(0.1, 0.9, 9) * high if levels is None else np.asarray(levels)
-    delays = np.zeros(8) if delays is None else np.asarray(delays, dtype=float)
-    widths = np.zeros(8) if widths is None else np.asarray(widths, dtype=float)
-    phases = []
-    for k in range(8):
-        middle_rise = k * period / 8 + delays[k]
-        middle_fall = middle_rise + period / 2 + widths[k]
-        offsets = (levels / high - 0.5) * transition
-        rise = Edge(levels, middle_rise + offsets)
-        fall = Edge(levels, middle_fall - offsets)
-        phases.append(Phase(rise, fall, high))
-    return phases
-
-
 class Branch:
     """One branch: resistor conductance from its baseband node, full-on switch conductance to each
     sum node, the phase that closes each switch, and its node capacitance."""
@@ -156,11 +137,6 @@ class Switch:
     def inverted(self, gate):
         """1 where the channel is inverted, else 0."""
         return (np.asarray(gate) > self.threshold()).astype(float)
-
-    @classmethod
-    def ideal(cls, high=1.8):
-        """A switch that conducts fully above half the rail and not at all below it."""
-        return cls([0.0, 0.5 * high - 1e-6, 0.5 * high, high], [0.0, 0.0, 1.0, 1.0])
 
 
 class Core:
@@ -302,11 +278,6 @@ class Transfer:
                 check(all(np.isfinite(value) for value in table[index][node]),
                       f"the transfer at bin {index} is not finite")
 
-    @classmethod
-    def flat(cls, impedance=0.0, gain=1.0):
-        """Equal transimpedance at every bin, sum_n not seen at rfout."""
-        return cls({index: {"sum_p": (impedance, 0.0, gain), "sum_n": (0.0, impedance, 0.0)} for index in BINS})
-
     def voltages(self, index, currents):
         p, n = currents["sum_p"], currents["sum_n"]
         row_p, row_n = self.table[index]["sum_p"], self.table[index]["sum_n"]
@@ -328,13 +299,12 @@ def sideband_bins(limit=BIN_HR5):
     return sorted(found)
 
 
-def predict(core, phases, baseband, transfer, period, steps=2000, charge=True, iterations=60, tolerance=1e-9):
-    """Predict HR3, HR5 and the image at rfout.
+def predict(core, phases, baseband, transfer, period, steps=2000, iterations=60, tolerance=1e-9):
+    """Predict HR3, HR5 and the image at rfout, in dB.
 
     baseband: {node: {bin: complex amplitude}} at the baseband nodes (bin 0 is twice the DC level).
-    charge: include the sum-node voltage's action on the switched branch nodes and overlaps, at
-    every sideband bin that the transfer holds.
-    Returns a dict of figures in dB, the complex rfout amplitudes and the currents into the sum nodes.
+    The sum-node voltages act back on the switched branch nodes and overlaps at every sideband
+    bin that the transfer holds.
     """
     check(len(phases) == 8, "the model needs eight LO phases")
     check(steps >= 64, "too few time steps per LO period")
@@ -353,41 +323,40 @@ def predict(core, phases, baseband, transfer, period, steps=2000, charge=True, i
     norton = {node: phasor(norton_waves[node][:, 0], steps, bins) for node in SUM_NODES}
     currents = {index: {node: norton[node][index] for node in SUM_NODES} for index in bins}
 
-    if charge:
-        # Response of the switched core to a unit tone on each sum node, less its static part
-        static_gates = gate_shares(core, phases, period, time, static=(0, 1, 2, 3))
-        units = [(index, node, scale) for index in feedback for node in SUM_NODES for scale in (1.0, 1j)]
-        unit_waves = {node: np.zeros((len(time), len(units))) for node in SUM_NODES}
-        for column, (index, node, scale) in enumerate(units):
-            unit_waves[node][:, column] = tone({index: scale}, fbb, time)
-        quiet = np.zeros((len(core.branches), len(time), len(units)))
-        moving = solve_branches(core, gates, dt, quiet, unit_waves)
-        frozen = solve_branches(core, static_gates, dt, quiet, unit_waves)
-        response = {}
-        for column, unit in enumerate(units):
-            response[unit] = {target: phasor(moving[target][:, column] - frozen[target][:, column], steps, bins)
-                              for target in SUM_NODES}
+    # Response of the switched core to a unit tone on each sum node, less its static part
+    static_gates = gate_shares(core, phases, period, time, static=(0, 1, 2, 3))
+    units = [(index, node, scale) for index in feedback for node in SUM_NODES for scale in (1.0, 1j)]
+    unit_waves = {node: np.zeros((len(time), len(units))) for node in SUM_NODES}
+    for column, (index, node, scale) in enumerate(units):
+        unit_waves[node][:, column] = tone({index: scale}, fbb, time)
+    quiet = np.zeros((len(core.branches), len(time), len(units)))
+    moving = solve_branches(core, gates, dt, quiet, unit_waves)
+    frozen = solve_branches(core, static_gates, dt, quiet, unit_waves)
+    response = {}
+    for column, unit in enumerate(units):
+        response[unit] = {target: phasor(moving[target][:, column] - frozen[target][:, column], steps, bins)
+                          for target in SUM_NODES}
 
-        # Fixed point of the sum-node voltages and the currents they draw
-        for _ in range(iterations):
-            extra = {index: {node: 0j for node in SUM_NODES} for index in bins}
-            for index in feedback:
-                volts = transfer.voltages(index, currents[index])
-                for node in SUM_NODES:
-                    for scale, weight in ((1.0, volts[node].real), (1j, volts[node].imag)):
-                        for target in SUM_NODES:
-                            spectrum = response[(index, node, scale)][target]
-                            for out_index in bins:
-                                extra[out_index][target] += weight * spectrum[out_index]
-            updated = {index: {node: norton[node][index] + extra[index][node] for node in SUM_NODES}
-                       for index in bins}
-            change = max(abs(updated[index][node] - currents[index][node]) for index in bins for node in SUM_NODES)
-            scale = max(abs(updated[BIN_WANTED][node]) for node in SUM_NODES)
-            currents = updated
-            if change <= tolerance * scale:
-                break
-        else:
-            raise ModelError("the sum-node voltages did not settle; the switched load is too strong for the model")
+    # Fixed point of the sum-node voltages and the currents they draw
+    for _ in range(iterations):
+        extra = {index: {node: 0j for node in SUM_NODES} for index in bins}
+        for index in feedback:
+            volts = transfer.voltages(index, currents[index])
+            for node in SUM_NODES:
+                for scale, weight in ((1.0, volts[node].real), (1j, volts[node].imag)):
+                    for target in SUM_NODES:
+                        spectrum = response[(index, node, scale)][target]
+                        for out_index in bins:
+                            extra[out_index][target] += weight * spectrum[out_index]
+        updated = {index: {node: norton[node][index] + extra[index][node] for node in SUM_NODES}
+                   for index in bins}
+        change = max(abs(updated[index][node] - currents[index][node]) for index in bins for node in SUM_NODES)
+        scale = max(abs(updated[BIN_WANTED][node]) for node in SUM_NODES)
+        currents = updated
+        if change <= tolerance * scale:
+            break
+    else:
+        raise ModelError("the sum-node voltages did not settle; the switched load is too strong for the model")
 
     rfout = {index: transfer.output(index, currents[index]) for index in BINS}
     wanted = abs(rfout[BIN_WANTED])
@@ -399,4 +368,4 @@ def predict(core, phases, baseband, transfer, period, steps=2000, charge=True, i
 
     figures = {"hr3_db": ratio(BIN_HR3), "hr5_db": ratio(BIN_HR5), "image_db": ratio(BIN_IMAGE)}
     figures["hr_db"] = min(figures["hr3_db"], figures["hr5_db"])
-    return figures, rfout, currents
+    return figures

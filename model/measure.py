@@ -27,6 +27,11 @@ def check(condition, message):
         raise MeasureError(message)
 
 
+def column(header, data, name):
+    check(name in header, f"the record has no column {name}")
+    return data[:, header.index(name)]
+
+
 def read_pairs(path, count):
     """Lines of 'name word ... value' as tuples, each checked for its word count."""
     check(os.path.isfile(path), f"missing {path}")
@@ -91,14 +96,11 @@ def phase_edges(time, values, period, high, start, periods=hrmodel.PERIODS):
     return hrmodel.Phase(edges[0], edges[1], high)
 
 
-def lo_phases(header, data, period, high, periods=hrmodel.PERIODS, name="v(xdut.lo{})"):
+def lo_phases(header, data, period, high, periods=hrmodel.PERIODS):
     time = data[:, 0]
     start = window(time, period, periods)
-    phases = []
-    for k in range(8):
-        values = records.column(header, data, name.format(k))
-        phases.append(phase_edges(time, values, period, high, start, periods))
-    return phases
+    return [phase_edges(time, column(header, data, f"lo{k}"), period, high, start, periods)
+            for k in range(8)]
 
 
 def fold(time, values, period, steps):
@@ -113,7 +115,7 @@ def baseband_tones(header, data, period, nodes):
     time = data[:, 0]
     tones = {}
     for node in nodes:
-        _, values = fold(time, records.column(header, data, f"v(xdut.{node})"), period, 512)
+        _, values = fold(time, column(header, data, f"v(xdut.{node})"), period, 512)
         spectrum = np.fft.rfft(values) * 2.0 / len(values)
         tones[node] = {0: spectrum[0], 1: spectrum[1]}
     return tones
@@ -128,33 +130,6 @@ def unit_resistance(path):
     return units
 
 
-def switch_conductance(header, data, period, netlist_branch, resistor, high):
-    """Full-on switch conductance of a branch towards each sum node, from the run's node voltages.
-
-    Only samples with one switch set fully on and the other fully off, and at least SETTLED of a
-    period from any edge, are used, so the branch-node charge plays no part.
-    """
-    time = data[:, 0]
-    start = window(time, period)
-    inside = time >= start
-    column = lambda name: records.column(header, data, name)
-    baseband = column(f"v(xdut.{netlist_branch.baseband})")
-    node = column(f"v(xdut.xcore.{netlist_branch.name})")
-    current = resistor * (baseband - node)
-    result = {}
-    for sum_node in hrmodel.SUM_NODES:
-        own = column(f"v(xdut.lo{netlist_branch.phase_to(sum_node)})")
-        other_node = "sum_n" if sum_node == "sum_p" else "sum_p"
-        other = column(f"v(xdut.lo{netlist_branch.phase_to(other_node)})")
-        mask = inside & settled_mask(time, own, other, period, high)
-        check(mask.sum() > 100, f"too few settled samples for branch {netlist_branch.name}")
-        drop = node[mask] - column(f"v(xdut.{sum_node})")[mask]
-        conductance = np.sum(current[mask] * drop) / np.sum(drop * drop)
-        check(conductance > 0, f"branch {netlist_branch.name} shows no conduction to {sum_node}")
-        result[sum_node] = conductance
-    return result
-
-
 def settled_mask(time, own, other, period, high):
     """Samples with one switch set fully on, the other fully off, and no LO edge within SETTLED."""
     settled = np.ones_like(time, dtype=bool)
@@ -165,21 +140,33 @@ def settled_mask(time, own, other, period, high):
     return settled & (own > 0.9 * high) & (other < 0.1 * high)
 
 
-def channel_conductance(header, data, lo_header, lo_data, period, netlist_branch, high):
-    """Full-on switch conductance of a branch towards each sum node, from the run's own gds records."""
+def channel_conductance(header, data, period, netlist_branch, high, periods=hrmodel.PERIODS):
+    """Full-on switch conductance of a branch towards each sum node, from the run's gds record.
+
+    The mean over the window's samples where that switch is settled on and its complement off.
+    """
     time = data[:, 0]
-    check(np.array_equal(time, lo_data[:, 0]), "the gds and LO records are not on one time base")
+    inside = time >= window(time, period, periods)
     result = {}
     for sum_node in hrmodel.SUM_NODES:
         other_node = "sum_n" if sum_node == "sum_p" else "sum_p"
-        own = records.column(lo_header, lo_data, f"v(lo{netlist_branch.phase_to(sum_node)})")
-        other = records.column(lo_header, lo_data, f"v(lo{netlist_branch.phase_to(other_node)})")
-        mask = settled_mask(time, own, other, period, high)
-        check(mask.sum() > 20, f"too few settled samples for branch {netlist_branch.name}")
-        values = records.column(header, data, f"g_{netlist_branch.name}_{sum_node}")[mask]
+        own = column(header, data, f"lo{netlist_branch.phase_to(sum_node)}")
+        other = column(header, data, f"lo{netlist_branch.phase_to(other_node)}")
+        mask = inside & settled_mask(time, own, other, period, high)
+        check(mask.sum() > 20 * periods, f"too few settled samples for branch {netlist_branch.name}")
+        values = column(header, data, f"g_{netlist_branch.name}_{sum_node}")[mask]
         check(np.all(values > 0), f"branch {netlist_branch.name} shows no conduction to {sum_node}")
         result[sum_node] = float(np.mean(values))
     return result
+
+
+def lo_record(path, netlist, period, high, periods=hrmodel.PERIODS):
+    """LO phases and each branch's switch conductances from one run's LO record."""
+    header, data = records.read_wave(path)
+    phases = lo_phases(header, data, period, high, periods)
+    conductance = {name: channel_conductance(header, data, period, branch, high, periods)
+                   for name, branch in netlist.items()}
+    return phases, conductance
 
 
 def read_complex(path):

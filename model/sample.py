@@ -20,10 +20,9 @@ import hrmodel  # noqa: E402
 import measure  # noqa: E402
 import records  # noqa: E402
 
-# LO path run: settling before the window, LO periods in the window
+# LO path run: settling before the window, and the chain bench's window of LO periods
 SETTLE = 8e-9
-PERIODS = 1
-
+PERIODS = hrmodel.PERIODS
 
 
 def blocks(folder, header, netlist_path, netlist, vclk, flo):
@@ -56,12 +55,8 @@ def sample(folder, header, netlist_path, netlist, vclk, flo, block_folder):
     """The model's HR3, HR5 and image for this run's mismatch draw."""
     period = 1.0 / flo
     bench.run_spice(folder, "lo_path", decks.lo_path_deck(header, netlist_path, netlist, flo, SETTLE, PERIODS))
-    lo_names, lo_data = records.read_wave(os.path.join(folder, "lo.dat"))
-    gds_names, gds_data = records.read_wave(os.path.join(folder, "switch_gds.dat"))
-    phases = measure.lo_phases(lo_names, lo_data, period, vclk, PERIODS, "v(lo{})")
+    phases, conductance = measure.lo_record(os.path.join(folder, "lo.dat"), netlist, period, vclk, PERIODS)
     units = measure.unit_resistance(os.path.join(folder, "units.txt"))
-    conductance = {name: measure.channel_conductance(gds_names, gds_data, lo_names, lo_data, period, wiring, vclk)
-                   for name, wiring in netlist.items()}
 
     # Shared block records
     capacitance = measure.branch_capacitance(os.path.join(block_folder, "branch_farad.txt"))
@@ -72,7 +67,7 @@ def sample(folder, header, netlist_path, netlist, vclk, flo, block_folder):
     transfer = measure.transfer(block_folder, flo / hrmodel.PERIODS)
 
     core = bench.build_core(netlist, units, conductance, capacitance, channel, switch)
-    model, _, _ = hrmodel.predict(core, phases, ideal_baseband(), transfer, period, steps=bench.STEPS)
+    model = hrmodel.predict(core, phases, ideal_baseband(), transfer, period, steps=bench.STEPS)
     figures = {
         "model_hr_db": model["hr_db"],
         "model_hr3_db": model["hr3_db"],

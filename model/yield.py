@@ -142,10 +142,11 @@ def write_record(path, plot, summary):
         "",
         "The model of the harmonic rejection (`model/hrmodel.py`) is run on fixed-seed mismatch samples at "
         "the typical corner. Each sample takes its LO edge times and its branch conductances from its own "
-        "short run of the LO path (clock buffer, counter and LO drivers) driving the extracted core, with the"
-        " baseband and sum nodes held at 0.35 V. The counter leaves reset at 1 ns, as under the sequencer, "
-        "and the edges are read over one LO period from 8 ns on. The resistor units are read as drawn in that"
-        " run, and each switch's conductance is its channel conductance recorded through the run. The driver "
+        "run of the LO path (`benches/lo_path.inc`: clock buffer, counter and LO drivers) driving the extracted"
+        " core, with the baseband and sum nodes held at 0.35 V. The counter leaves reset at 1 ns, as under the "
+        "sequencer. The run writes the same LO record as the model bench's chain run, and the same functions "
+        "read it: each edge averaged over the 16 LO periods from 8 ns on, and each switch's conductance as the "
+        "mean of its gds where it is settled on. The resistor units are read as drawn in that run. The driver "
         "and off-core transfer, the branch-node capacitance and the switch curve come from one run at typical"
         " with nominal devices, shared by every sample. The baseband is the bench DAC's tone, so the image "
         "below leaves out any mismatch of the baseband buffers.",

@@ -14,6 +14,10 @@ POINTS = 64
 STEPS_PER_PERIOD = 16
 WINDOW_DB = 1.0
 SETTLED_PERIODS = 5
+REFERENCE_FOLDER = "reference"
+
+# Largest change of the reference carrier between its last two read windows
+REFERENCE_DRIFT_DB = 0.02
 
 
 def carrier_amplitude(time, values, flo):
@@ -62,7 +66,37 @@ def wakeup_time(centres, amplitude, settled, release, period, window_db=WINDOW_D
     return float(max(crossing - release, 0.0)), final_db
 
 
-def analyse(folder):
+def reference_level(folder):
+    """Settled carrier of the reference run, read over its last periods.
+
+    Returns (flo, amplitude, drift_db), where drift_db compares the last SETTLED_PERIODS
+    periods with the SETTLED_PERIODS before them.
+    """
+    info = read_info(os.path.join(folder, "wave_info.txt"), ["flo_hz"])
+    header, data = read_wave(os.path.join(folder, "wave.dat"))
+    flo = info["flo_hz"]
+    if flo <= 0:
+        raise WaveError("the reference's flo_hz is not positive")
+    period = 1.0 / flo
+    time = data[:, 0]
+    if time[-1] - time[0] < 2 * SETTLED_PERIODS * period:
+        raise WaveError(f"the reference record holds fewer than {2 * SETTLED_PERIODS} LO periods")
+    centres, amplitude = carrier_amplitude(time, column(header, data, "v(load)"), flo)
+    settled = final_level(centres, amplitude, period)
+    if not settled > 0:
+        raise WaveError("the reference gives no carrier")
+
+    # Compare with the windows one read-out span earlier
+    before = centres <= centres[-1] - SETTLED_PERIODS * period
+    earlier = final_level(centres[before], amplitude[before], period)
+    if not earlier > 0:
+        raise WaveError("the reference gives no carrier before its last periods")
+    drift_db = 20.0 * math.log10(settled / earlier)
+    return flo, settled, drift_db
+
+
+def analyse(folder, reference=None):
+    reference = reference or os.path.join(folder, REFERENCE_FOLDER)
     info = read_info(os.path.join(folder, "wave_info.txt"), ["flo_hz", "release_ns", "ready_ns"])
     header, data = read_wave(os.path.join(folder, "wave.dat"))
     time = data[:, 0]
@@ -75,26 +109,33 @@ def analyse(folder):
         raise WaveError(f"release at {info['release_ns']:.3f} ns leaves fewer than "
                         f"{SETTLED_PERIODS} LO periods of the record after it")
 
-    # Read both envelopes and the settled level of the reference copy
+    # Read the settled level from the reference run, which must have settled where it is read
+    reference_flo, settled, drift_db = reference_level(reference)
+    if abs(reference_flo - flo) > 1e-6 * flo:
+        raise WaveError(f"the reference runs at {reference_flo:.6g} Hz and the macro at {flo:.6g} Hz")
+    if abs(drift_db) > REFERENCE_DRIFT_DB:
+        raise WaveError(f"the reference carrier still moves {drift_db:+.3f} dB over its last "
+                        f"{2 * SETTLED_PERIODS} LO periods, so it has not settled")
+    print(f"envelope: reference carrier {settled * 1e3:.2f} mV, {drift_db:+.4f} dB against "
+          f"{SETTLED_PERIODS} periods earlier", file=sys.stderr)
+
+    # Read the macro's envelope
     centres, dut = carrier_amplitude(time, column(header, data, "v(load)"), flo)
-    _, reference = carrier_amplitude(time, column(header, data, "v(load_ref)"), flo)
-    settled = final_level(centres, reference, period)
-    if not settled > 0:
-        raise WaveError("the reference copy gives no carrier")
-    print(f"envelope: {len(time)} samples, release at {info['release_ns']:.3f} ns, "
-          f"reference carrier {settled * 1e3:.2f} mV", file=sys.stderr)
+    print(f"envelope: {len(time)} samples, release at {info['release_ns']:.3f} ns", file=sys.stderr)
 
     # Settling time, which fails when it cannot be measured
     wake, final_db = wakeup_time(centres, dut, settled, release, period)
     if wake is None:
-        raise WaveError(f"the output ends {final_db:.2f} dB from the reference copy or outside "
+        raise WaveError(f"the output ends {final_db:.2f} dB from the reference or outside "
                         f"{WINDOW_DB} dB of it, so its settling time cannot be measured")
     wakeup_ns = wake * 1e9
     return {
         "settled_mv": settled * 1e3,
+        "reference_drift_db": drift_db,
         "final_db": final_db,
         "final_error_db": abs(final_db),
         "wakeup_ns": wakeup_ns,
+        "ready_ns": info["ready_ns"],
         "ready_margin_ns": info["ready_ns"] - wakeup_ns,
     }
 
@@ -103,12 +144,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Wake-up time from the carrier envelope")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder with wave.dat and wave_info.txt (default: $SIGNOFF_DIR)")
+    parser.add_argument("--reference", help="folder of the reference run (default: DIR/reference)")
     args = parser.parse_args(argv)
     if not args.dir:
         print("envelope: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = analyse(args.dir)
+        figures = analyse(args.dir, args.reference)
     except WaveError as error:
         print(f"envelope: error: {error}", file=sys.stderr)
         return 1

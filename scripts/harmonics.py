@@ -14,6 +14,7 @@ LOAD_OHM = 50.0
 POINTS = 8192
 
 # Bins of one baseband period at LO = 16 fbb
+LO_BINS = 16
 BIN_WANTED = 17
 BIN_IMAGE = 15
 BIN_HR3 = 47
@@ -40,6 +41,29 @@ def windows(time, values, fbb, count=None):
         sample = np.interp(grid, time, values)
         spectra.append(np.fft.rfft(sample) * 2.0 / POINTS)
     return spectra
+
+
+def period_mean(time, values, start, period):
+    """Mean of the record over one period from start, on a uniform grid."""
+    grid = start + (np.arange(POINTS) + 0.5) * (period / POINTS)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def drift_mv(time, values, fbb, flo):
+    """Change of the mean over one LO period across one baseband period, in mV.
+
+    The LO period that ends the window is compared with the one just before it starts,
+    exactly one baseband period earlier, so every steady tone of the record cancels and
+    only the settling is left. Two LO periods inside the window would keep part of the
+    wanted tone at LO + fbb, which is not a whole number of cycles in an LO period.
+    """
+    period = 1.0 / flo
+    before = time[-1] - 1.0 / fbb - period
+    if before < time[0] - 1e-6 * period:
+        raise WaveError("the record does not hold the LO period before its last window")
+    first = period_mean(time, values, before, period)
+    last = period_mean(time, values, time[-1] - period, period)
+    return (last - first) * 1e3
 
 
 def db_ratio(wanted, unwanted):
@@ -84,28 +108,38 @@ def ripple_figures(spectrum_out):
 
 
 def analyse(mode, folder):
-    info = read_info(os.path.join(folder, "wave_info.txt"), ["fbb_hz"])
+    info = read_info(os.path.join(folder, "wave_info.txt"), ["flo_hz", "fbb_hz"])
     header, data = read_wave(os.path.join(folder, "wave.dat"))
     time = data[:, 0]
+    flo = info["flo_hz"]
     fbb = info["fbb_hz"]
     if fbb <= 0:
         raise WaveError("fbb_hz is not positive")
-    out = windows(time, column(header, data, "v(rfout)"), fbb)
+
+    # Every bin assumes LO = 16 fbb exactly
+    if abs(flo - LO_BINS * fbb) > 1e-6 * flo:
+        raise WaveError(f"LO {flo:.6e} Hz is not {LO_BINS} times the tone {fbb:.6e} Hz")
+    rfout = column(header, data, "v(rfout)")
+    out = windows(time, rfout, fbb)
+    drift = drift_mv(time, rfout, fbb, flo)
 
     if mode == "chain":
         load = windows(time, column(header, data, "v(load)"), fbb)
         figures = chain_figures(out[-1], load[-1])
+        figures["drift_mv"] = drift
         if "core_i" in header:
             core = chain_figures(windows(time, column(header, data, "core_i"), fbb)[-1])
             for name in ("hr3_db", "hr5_db", "hr_db", "image_db"):
-                figures["core_" + name] = core[name]
+                figures["core_current_" + name] = core[name]
         if len(out) > 1:
             earlier = chain_figures(out[-2], load[-2])
             figures["window_delta_db"] = max(
                 abs(figures[name] - earlier[name]) for name in ("hr3_db", "hr5_db", "pout_dbm"))
         return figures
     if mode == "ripple":
-        return ripple_figures(out[-1])
+        figures = ripple_figures(out[-1])
+        figures["drift_mv"] = drift
+        return figures
     raise WaveError(f"unknown mode {mode}")
 
 

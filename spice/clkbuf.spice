@@ -11,15 +11,17 @@ xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xenb_p enb en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: hvt, four gates, static
 
 * Input coupling, about 200 fF per side
-xcc_p clk_p a_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 10 x 10 um: about 5 times the inverter's input capacitance
-xcc_n clk_n a_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; matches xcc_p
+* The bottom plates (second terminal, on metal3) sit on the clock pins, which the 50 ohm
+* source holds, so that their 4 fF to substrate stays off the inverter inputs.
+xcc_p a_p clk_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 10 x 10 um: about 5 times the inverter's input capacitance
+xcc_n a_n clk_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; matches xcc_p
 
 * Self-biased inverter, positive side
 xsp_h hp enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2 ; 16 um: hvt header, off in power-down, twice xsp_p
 xsp_p b_p a_p hp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; 8 um: regular PMOS, an hvt one leaves no overdrive at ss_cold
 xsp_n b_p a_p fp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: gain at 2 GHz at ss_cold, where the bias point leaves little overdrive
 xsp_f fp en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; 8 um: footer, off in power-down
-xrf_p b_p a_p vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 um: about 20 kohm, input pole near 40 MHz with xcc_p
+xrf_p b_p a_p vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 um: about 20 kohm. Across the stage gain of 8.6 at tt and 2.5 at ss_cold it puts the input high-pass corner at 306 and 90 MHz, well below the 800 MHz lowest clock
 xsp_pin b_p en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, pins b_p high in power-down
 xsp_dum b_p vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: off, copies xsn_pin
 
@@ -28,9 +30,19 @@ xsn_h hn enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=2 ad=2.32 as=4
 xsn_p b_n a_n hn vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; 8 um: as xsp_p
 xsn_n b_n a_n fn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: as xsp_n
 xsn_f fn en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; 8 um: as xsp_f
-xrf_n b_n a_n vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 um: about 20 kohm, input pole near 40 MHz with xcc_n
+xrf_n b_n a_n vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 um: as xrf_p
 xsn_pin b_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, pins b_n low in power-down
 xsn_dum b_n vdda vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: off, copies xsp_pin
+
+* Input shunts in power-down
+* With the clock running, Cc would keep about 0.38 V of clock on a_p and a_n around the
+* rails they rest on, which took a device 0.38 V past the supply. Each input is shunted
+* to the rail it already rests on, so no current flows. Each side carries the other
+* side's shunt as an off dummy, so both see the same load while running.
+xsh_p a_p en vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=21.2 ps=42.3 ; 40 um: about 60 ohm at ff_hot, 25 mV of an 800 MHz clock left through 1 kohm of Cc
+xsh_pd a_p vss vdda vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; 8 um: off, copies xsh_n, source on vdda so it leaks nothing in power-down
+xsh_n a_n enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 ; 8 um: as strong as xsh_p
+xsh_nd a_n vdda vss vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=11.6 pd=21.2 ps=42.3 ; 40 um: off, copies xsh_p, source on vss so it leaks nothing in power-down
 
 * Second stage, a scaled copy of the self-biased inverter
 * Its threshold then tracks the first stage's bias point over corners. An hvt stage
@@ -69,6 +81,8 @@ xi4d_n vss d_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 xi4d_p vdda d_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=30 l=0.15 nf=4 ad=4.35 as=6.52 pd=31.2 ps=46.7 ; 30 um: gate copy of xi4_p
 
 * Wire load estimates
+cw_plate_p clk_p vss 4f
+cw_plate_n clk_n vss 4f
 cw_a_p a_p vss 2f
 cw_a_n a_n vss 2f
 cw_b_p b_p vss 2f

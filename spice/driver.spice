@@ -19,6 +19,8 @@ xrelease pg en vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=
 * Only the falling edge of enb is fast. A fast rising edge at power-down entry pushed
 * pg 0.34 V above vdda at ff_hot and put 2.29 V across xpass, so enb now recharges
 * through a small PMOS in 40 to 100 ns while xrelease holds pg at vdda.
+* The kick's bottom plates sit on pg, where their 90 fF is small beside the header gate
+* and no wire load carries it.
 xenb_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: recharges the kick in about 100 ns at ss_cold
 xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: drives the kick capacitor in about 2 ns
 xkick1 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 5 x 1.8 pF: about the header gate capacitance
@@ -32,7 +34,7 @@ xkick5 enb pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xkick1
 * of this width would leak about 0.4 mA.
 xheader vdi pg vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3900 l=0.15 nf=780 ad=565.5 as=565.5 pd=4352 ps=4352 ; 780 x 5 um: 59 mV in triode at 3.8 mA, ss_cold
 
-* Inverter supply decoupling
+* Inverter supply decoupling, bottom plates on vss
 * The inverter must see a stiff supply at 250 MHz, or the header would turn its PMOS
 * into a current source and the stage would stop swinging class AB.
 xdecap1 vdi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 11 x 1.8 pF: 36 ohm at 250 MHz
@@ -61,32 +63,34 @@ xp rfout x vdi vdi sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=58 pd
 xrf rfout x vss sky130_fd_pr__res_high_po w=1.41 l=40 ; 40 um: 10.1 kohm
 
 * Coupling capacitors
-* Cd matches Cc so that sum_p and sum_n charge alike when the driver wakes up.
-xcc1 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 11 x 1.8 pF: 30 ohm at 265 MHz
-xcc2 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc3 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc4 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc5 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc6 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc7 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc8 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc9 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc10 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcc11 sum_p x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd1 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd2 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd3 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd4 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd5 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd6 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd7 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd8 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd9 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd10 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
-xcd11 sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+* Cd matches Cc so that sum_p and sum_n charge alike when the driver wakes up. The bottom
+* plates (second terminal, on metal3) of both sit on the sum nodes, which the core holds
+* at low impedance, so their substrate load stays off x and is the same on both sides.
+xcc1 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 11 x 1.8 pF: 30 ohm at 265 MHz
+xcc2 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc3 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc4 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc5 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc6 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc7 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc8 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc9 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc10 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcc11 x sum_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd1 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd2 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd3 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd4 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd5 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd6 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd7 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd8 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd9 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd10 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
+xcd11 vss sum_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; unit of xcc1
 
 * Wire load estimates
-* The MIM bottom plates face sum_p and sum_n, about 1% of the plate.
+* The bottom plates of Cc and Cd, 18 fF per 1.8 pF unit in Magic's extraction.
 cw_bottom_p sum_p vss 0.2p
 cw_bottom_n sum_n vss 0.2p
 cw_x x vss 30f

@@ -140,8 +140,8 @@ xpa0_n pa0 qb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xpa0_p pa0 qb1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: hvt, light load on the flop output
 xpb0_n pb0 pa0 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: hastens the phase rise
 xpb0_p pb0 pa0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8.5 l=0.15 nf=2 ad=1.23 as=2.46 pd=9.08 ps=18.2 ; 8.5 um: hvt, weak, delays the phase fall
-xpc0_n ph0 pb0 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: drives the LO driver's gate in 40 ps at ss_cold
-xpc0_p ph0 pb0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: hvt, sharp fall of the LO driver input keeps its vclk delay small
+xpc0_n ph0 pb0 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.6 ps=29.2 ; 14 um: ph falls in 49 ps at ss_cold and 43 ps at tt (20-80%). The falling edge starts the LO driver's vclk delay, so it must be sharp
+xpc0_p ph0 pb0 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 ; 36 um: hvt, ph rises in 55 ps at ss_cold and 37 ps at tt (20-80%) to turn on the LO driver's pull-down
 xpa1_n pa1 qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: as xpa0_n
 xpa1_p pa1 qb2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 ; 3.5 um: as xpa0_p
 xpb1_n pb1 pa1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58 ; 4.5 um: as xpb0_n

@@ -3,8 +3,8 @@
 .subckt lodrv ph en rest lo vclk vss
 
 * Output inverter on vclk
-xpu lo pgate vclk vclk sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9 ; 40 um: rise of about 40 ps at ss_cold into 20 switch gates and 30 fF of wire
-xpd lo ph foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 ; 16 um: fall of about 35 ps at ss_cold with the footer in series
+xpu lo pgate vclk vclk sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9 ; 40 um: lo rises in 85 ps at ss_cold and 58 ps at tt (20-80%) into 20 switch gates, about 100 fF of core track and 30 fF of wire
+xpd lo ph foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 ; 16 um: lo falls in 62 ps at ss_cold and 57 ps at tt with the footer in series
 
 * Pull-up gate shifted to vclk
 * The PMOS gate follows ph through Cs, and the keeper restores its high level to vclk
@@ -13,7 +13,9 @@ xpd lo ph foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1
 * LO high time by about 40 ps at 0.36 V and let complementary phases overlap. The overlap
 * loads sum_p with a conductance pattern of 7, 10, 7, 10 units per phase edge, and that
 * pattern mixes the output at LO + fbb into 3LO - fbb and 5LO + fbb.
-xcs1 ph pgate sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF: about 15 times the pull-up's gate and Miller load, so under 7% of the ph swing is lost
+* The bottom plate of Cs (its second terminal, on metal3) sits on ph, because on pgate
+* its 18 fF to substrate would divide the coupled swing.
+xcs1 pgate ph sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF: about 15 times the pull-up's gate and Miller load, so under 7% of the ph swing is lost
 xkeep pgate lo vclk vclk sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23 ; 10 um: restores a wrong Cs charge within a few cycles at ss_cold and loses a few tens of mV to ph when ph falls. hvt, because in power-down it holds vclk across a preset gate
 
 * Gate preset in reset
@@ -34,9 +36,12 @@ xpre_d preup en vclk vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=
 * Its gate sits at vdda while running, so it adds no vclk-dependent delay. With it off
 * no path from vclk remains, even with vclk above vdda.
 xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 ; 24 um: 1.5 times xpd, so the stack costs little speed, and under 0.1 nA off at ff, 85 C
+xfoot_sel foot rest hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: only where ph rests low, since a hold under a resting-high ph opens a leak from vclk through xpd. Its gate is static, so a rising foot kicks no enable
+xfoot_hold hold enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: holds foot at vss in reset, where a falling ph pulled it 0.24 V below vss through xpd
 
 * Wire load estimates
 cw_foot foot vss 3f
 cw_pgate pgate vss 5f
+cw_plate ph vss 18f
 
 .ends lodrv

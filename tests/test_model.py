@@ -14,8 +14,12 @@ ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench  # noqa: E402
 import core_netlist  # noqa: E402
+import decks  # noqa: E402
 import hrmodel  # noqa: E402
 import measure  # noqa: E402
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import records  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 FLO = 250e6
@@ -34,6 +38,28 @@ QUADS = {
 OUTER = ("im45", "ip45", "qp45", "qp135")
 
 
+def ideal_phases(delays=None, widths=None, high=1.8):
+    """Eight phases one eighth of a period apart, 50% duty, hard edges.
+
+    delays shifts both edges of a phase, widths adds to its high time (both s, by phase).
+    """
+    levels = np.linspace(0.1, 0.9, 9) * high
+    delays = np.zeros(8) if delays is None else np.asarray(delays, dtype=float)
+    widths = np.zeros(8) if widths is None else np.asarray(widths, dtype=float)
+    phases = []
+    for k in range(8):
+        rise = k * PERIOD / 8 + delays[k]
+        fall = rise + PERIOD / 2 + widths[k]
+        phases.append(hrmodel.Phase(hrmodel.Edge(levels, np.full(9, rise)), hrmodel.Edge(levels, np.full(9, fall)),
+                                    high))
+    return phases
+
+
+def ideal_switch(high=1.8):
+    """A switch that conducts fully above half the rail and not at all below it."""
+    return hrmodel.Switch([0.0, 0.5 * high - 1e-6, 0.5 * high, high], [0.0, 0.0, 1.0, 1.0])
+
+
 def make_core(outer=5.0, middle=7.0, capacitance=None, channel=0.0):
     """Six quads with the given unit weights and a stiff ideal switch."""
     branches = []
@@ -44,7 +70,7 @@ def make_core(outer=5.0, middle=7.0, capacitance=None, channel=0.0):
             farad = 0.0 if capacitance is None else capacitance[quad]
             branches.append(hrmodel.Branch(f"{quad}_{side}", f"bb_{path}{side}", weight * 1e-3,
                                            {"sum_p": 1e3, "sum_n": 1e3}, phase, farad, channel))
-    return hrmodel.Core(branches, hrmodel.Switch.ideal())
+    return hrmodel.Core(branches, ideal_switch())
 
 
 def baseband(i_gain=1.0, q_gain=1.0, swap=False):
@@ -57,13 +83,13 @@ def baseband(i_gain=1.0, q_gain=1.0, swap=False):
 
 
 def flat():
-    return hrmodel.Transfer.flat(0.0, 1.0)
+    """Grounded sum nodes, rfout from sum_p alone at unit gain."""
+    return hrmodel.Transfer({index: {"sum_p": (0.0, 0.0, 1.0), "sum_n": (0.0, 0.0, 0.0)} for index in hrmodel.BINS})
 
 
 def predict(core, phases=None, tones=None, transfer=None, steps=800):
-    figures, _, _ = hrmodel.predict(core, phases or hrmodel.ideal_phases(PERIOD), tones or baseband(),
-                                    transfer or flat(), PERIOD, steps=steps)
-    return figures
+    return hrmodel.predict(core, phases or ideal_phases(), tones or baseband(), transfer or flat(), PERIOD,
+                           steps=steps)
 
 
 def skew_db(weight_ratio, dt):
@@ -105,7 +131,7 @@ def test_phase_pair_late():
     dt = 20e-12
     delays = np.zeros(8)
     delays[[1, 5]] = dt
-    figures = predict(make_core(), hrmodel.ideal_phases(PERIOD, delays=delays), steps=2000)
+    figures = predict(make_core(), ideal_phases(delays=delays), steps=2000)
     expected = skew_db(math.sqrt(2) * 14.0711 / 5, dt)
     assert figures["hr3_db"] == pytest.approx(expected, abs=0.5)
     assert figures["hr5_db"] == pytest.approx(expected, abs=0.5)
@@ -116,7 +142,7 @@ def test_one_quad_late_on_one_path():
     dt = 20e-12
     delays = np.zeros(8)
     delays[[1, 5]] = dt
-    figures = predict(make_core(1.0, math.sqrt(2)), hrmodel.ideal_phases(PERIOD, delays=delays),
+    figures = predict(make_core(1.0, math.sqrt(2)), ideal_phases(delays=delays),
                       baseband(q_gain=0.0), steps=2000)
     assert figures["hr3_db"] == pytest.approx(skew_db(2 * math.sqrt(2), dt), abs=0.5)
     assert figures["hr5_db"] == pytest.approx(skew_db(2 * math.sqrt(2), dt), abs=0.5)
@@ -128,8 +154,8 @@ def test_one_phase_late_counts_half():
     single[1] = 20e-12
     pair = np.zeros(8)
     pair[[1, 5]] = 10e-12
-    alone = predict(make_core(1.0, math.sqrt(2)), hrmodel.ideal_phases(PERIOD, delays=single), steps=2000)
-    both = predict(make_core(1.0, math.sqrt(2)), hrmodel.ideal_phases(PERIOD, delays=pair), steps=2000)
+    alone = predict(make_core(1.0, math.sqrt(2)), ideal_phases(delays=single), steps=2000)
+    both = predict(make_core(1.0, math.sqrt(2)), ideal_phases(delays=pair), steps=2000)
     assert alone["hr3_db"] == pytest.approx(both["hr3_db"], abs=0.5)
     assert alone["hr3_db"] == pytest.approx(skew_db(math.sqrt(2) * 2 * math.sqrt(2), 10e-12), abs=0.5)
 
@@ -139,10 +165,21 @@ def test_late_phase_and_early_phase_agree():
     late = np.zeros(8)
     late[[2, 6]] = 20e-12
     early = -late
-    one = predict(make_core(1.0, math.sqrt(2)), hrmodel.ideal_phases(PERIOD, delays=late), steps=2000)
-    two = predict(make_core(1.0, math.sqrt(2)), hrmodel.ideal_phases(PERIOD, delays=early), steps=2000)
+    one = predict(make_core(1.0, math.sqrt(2)), ideal_phases(delays=late), steps=2000)
+    two = predict(make_core(1.0, math.sqrt(2)), ideal_phases(delays=early), steps=2000)
     assert one["hr3_db"] == pytest.approx(two["hr3_db"], abs=0.1)
     assert one["hr3_db"] < 50
+
+
+def test_one_falling_edge_late():
+    print("lo3 falls 20 ps late alone: its two quads each move one transition by 10 ps, "
+          "HR3 = HR5 = 20 log10(8 / (pi dt f_LO)) = 54.1 dB")
+    widths = np.zeros(8)
+    widths[3] = 20e-12
+    figures = predict(make_core(1.0, math.sqrt(2)), ideal_phases(widths=widths), steps=2000)
+    expected = 20 * math.log10(8 / (math.pi * 20e-12 * FLO))
+    assert figures["hr3_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["hr5_db"] == pytest.approx(expected, abs=0.5)
 
 
 # Sidebands
@@ -155,7 +192,7 @@ def test_swapped_iq_moves_tone_to_image():
 
 
 def test_iq_gain_error_gives_image():
-    print("Q 10% low: image at 20 log10(2.1 / 0.1) = 26.4 dB")
+    print("Q 10% low: image at 20 log10(1.9 / 0.1) = 25.6 dB")
     figures = predict(make_core(1.0, math.sqrt(2)), tones=baseband(q_gain=0.9))
     assert figures["image_db"] == pytest.approx(20 * math.log10(1.9 / 0.1), abs=0.05)
 
@@ -253,7 +290,7 @@ def lo_record(delays, rise=60e-12, fall=50e-12, high=1.8, step=1e-12):
         value = np.clip(phase / rise + 0.5, 0, 1)
         value = np.minimum(value, np.clip((PERIOD / 2 - phase) / fall + 0.5, 0, 1))
         value = np.where(phase > PERIOD - rise, np.clip((phase - PERIOD) / rise + 0.5, 0, 1), value)
-        names.append(f"v(xdut.lo{k})")
+        names.append(f"lo{k}")
         columns.append(high * value)
     return names, np.column_stack(columns)
 
@@ -282,26 +319,57 @@ def test_stuck_phase_fails():
         measure.lo_phases(names, data, PERIOD, 1.8)
 
 
-def test_switch_conductance_from_record():
-    print("switch conductance from node voltages: 0.8 mS resistor, 25 times stiffer switch")
-    netlist = core_netlist.read_core(os.path.join(ROOT, "spice", "core.spice"))
-    branch = netlist["i0_p"]
-    names, data = lo_record(np.zeros(8))
+def gds_record(branch, on_siemens, off_siemens=1e-9, step=1e-12):
+    """An LO record with the branch's summed gds columns.
+
+    Each switch reads on_siemens (by sum node) while its phase is high, off_siemens while it is
+    low, three times on_siemens within 0.05 of a period of any edge of its phase, and ten times
+    on_siemens in the first LO period, before the window.
+    """
+    names, data = lo_record(np.zeros(8), step=step)
     time = data[:, 0]
-    resistor, switch = 0.8e-3, 20e-3
-    baseband_wave = 0.35 + 0.15 * np.cos(2 * np.pi * FLO / 16 * time)
-    sum_p = 0.35 + 0.05 * np.cos(2 * np.pi * FLO * 17 / 16 * time)
-    sum_n = 0.35 - 0.01 * np.cos(2 * np.pi * FLO * 17 / 16 * time)
-    on_p = data[:, 1 + branch.phase_to("sum_p")] > 0.9
-    target = np.where(on_p, sum_p, sum_n)
-    node = (resistor * baseband_wave + switch * target) / (resistor + switch)
-    extra = {"v(xdut.bb_ip)": baseband_wave, "v(xdut.sum_p)": sum_p, "v(xdut.sum_n)": sum_n,
-             "v(xdut.xcore.i0_p)": node}
-    names = names + list(extra)
-    data = np.column_stack([data] + list(extra.values()))
-    found = measure.switch_conductance(names, data, PERIOD, branch, resistor, 1.8)
-    assert found["sum_p"] == pytest.approx(switch, rel=1e-3)
-    assert found["sum_n"] == pytest.approx(switch, rel=1e-3)
+    columns = []
+    for node in ("sum_p", "sum_n"):
+        lo = data[:, 1 + branch.phase_to(node)]
+        value = np.where(lo > 0.9, on_siemens[node], off_siemens)
+        for edge in measure.crossings(time, lo, 0.9, True).tolist() + measure.crossings(time, lo, 0.9, False).tolist():
+            value = np.where(np.abs(time - edge) < 0.05 * PERIOD, 3 * on_siemens[node], value)
+        value = np.where(time < time[-1] - 16 * PERIOD, 10 * on_siemens[node], value)
+        names.append(f"g_{branch.name}_{node}")
+        columns.append(value)
+    return names, np.column_stack([data] + columns)
+
+
+def test_channel_conductance_from_record():
+    print("switch conductance from the gds record: 20 mS towards sum_p, 30 mS towards sum_n")
+    netlist = core_netlist.read_core(os.path.join(ROOT, "spice", "core.spice"))
+    branch = netlist["ip45_n"]
+    names, data = gds_record(branch, {"sum_p": 20e-3, "sum_n": 30e-3}, step=2e-12)
+    found = measure.channel_conductance(names, data, PERIOD, branch, 1.8)
+    assert found["sum_p"] == pytest.approx(20e-3, rel=1e-9)
+    assert found["sum_n"] == pytest.approx(30e-3, rel=1e-9)
+
+
+def test_channel_conductance_garbled_fails(tmp_path):
+    print("a gds record without the branch, with a switch that never conducts, or garbled fails")
+    netlist = core_netlist.read_core(os.path.join(ROOT, "spice", "core.spice"))
+    branch = netlist["ip45_n"]
+    names, data = gds_record(branch, {"sum_p": 20e-3, "sum_n": 30e-3}, step=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.channel_conductance(names, data, PERIOD, netlist["i0_p"], 1.8)
+    dead = data.copy()
+    dead[:, names.index("g_ip45_n_sum_n")] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.channel_conductance(names, dead, PERIOD, branch, 1.8)
+    path = os.path.join(tmp_path, "lo.dat")
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data[:40]:
+            handle.write(" ".join(f"{value:.6e}" for value in row[:-1]) + "\n")
+    with pytest.raises(records.WaveError):
+        measure.lo_record(path, {"ip45_n": branch}, PERIOD, 1.8)
+    with pytest.raises(records.WaveError):
+        measure.lo_record(os.path.join(tmp_path, "missing.dat"), {"ip45_n": branch}, PERIOD, 1.8)
 
 
 # Missing and garbled inputs
@@ -320,7 +388,7 @@ def test_garbled_model_inputs_fail():
     with pytest.raises(hrmodel.ModelError):
         hrmodel.Switch([0.0, 1.0, 1.8], [0.0, 0.0, 0.0])
     with pytest.raises(hrmodel.ModelError):
-        predict(make_core(), hrmodel.ideal_phases(PERIOD)[:7])
+        predict(make_core(), ideal_phases()[:7])
     with pytest.raises(hrmodel.ModelError):
         predict(make_core(), tones={"bb_ip": {1: 0.1}})
     table = {index: {"sum_p": (0, 0, 1), "sum_n": (0, 0, 0)} for index in hrmodel.BINS if index != hrmodel.BIN_HR5}
@@ -388,6 +456,56 @@ def test_core_netlist_faults_fail(tmp_path):
         core_netlist.read_core(edited_core(tmp_path, replace=("xs_ip45_pp3 ip45_p lo1", "xs_ip45_pp3 ip45_p lo2")))
     with pytest.raises(core_netlist.NetlistError):
         core_netlist.read_core(os.path.join(CASES, "model_units_garbled.txt"))
+
+
+CHAIN_DECK = """test chain
+.param flo=250e6
+.param fbb={flo/16} settle = 100n
+.param release=2n ; cnt_run edge
+.include benches/sources.inc
+.nodeset v(xdut.sum_p)=0.35
+.ic v(xdut.cnt)=0
+vrun run_src 0 pwl(0 0 {release} 0
++ {release + 200p} {vdd})
+.save v(rfout)
+.tran 1p {settle + 1/fbb} {settle - 2/flo} 4p
+.control
+run
+.endc
+.end
+"""
+
+
+def test_chain_circuit_reads_ordinary_lines(tmp_path):
+    print("the chain deck's circuit with .nodeset, .ic, a PWL on two lines and two .params on a line")
+    path = os.path.join(tmp_path, "chain.sp")
+    with open(path, "w") as handle:
+        handle.write(CHAIN_DECK)
+    lines = decks.chain_circuit(path, {"settle": "10n", "flo": "100e6"})
+    assert ".param fbb={flo/16} settle=10n" in lines
+    assert ".param flo=100e6" in lines
+    assert "vrun run_src 0 pwl(0 0 {release} 0 {release + 200p} {vdd})" in lines
+    assert ".nodeset v(xdut.sum_p)=0.35" in lines and ".ic v(xdut.cnt)=0" in lines
+    assert not any(line.startswith(".save") or line.startswith("run") for line in lines)
+    assert f".include {os.path.join(decks.ROOT, 'benches', 'sources.inc')}" in lines
+    assert decks.chain_value("flo", path) == pytest.approx(250e6)
+    assert decks.chain_parameter_names(path) == ["flo", "fbb", "settle", "release"]
+
+
+def test_chain_circuit_faults_fail(tmp_path):
+    print("a chain deck without .control or .tran, or an override of no .param, fails")
+    path = os.path.join(tmp_path, "chain.sp")
+    with open(path, "w") as handle:
+        handle.write(CHAIN_DECK)
+    with pytest.raises(decks.DeckError):
+        decks.chain_circuit(path, {"windows": "2"})
+    with pytest.raises(decks.DeckError):
+        decks.chain_value("release", path)
+    for cut in (".control", ".tran"):
+        with open(path, "w") as handle:
+            handle.write("\n".join(line for line in CHAIN_DECK.splitlines() if not line.startswith(cut)) + "\n")
+        with pytest.raises(decks.DeckError):
+            decks.chain_circuit(path)
 
 
 def test_bench_without_run_prints_nothing(tmp_path):

@@ -13,16 +13,17 @@ import wavefile  # noqa: E402
 from records import WaveError  # noqa: E402
 
 SCRIPTS = os.path.join(os.path.dirname(__file__), "..", "scripts")
-FBB = 250e6 / 16
+FLO = 250e6
+FBB = FLO / 16
 ROWS = 4096
 
 
 def chain_record(folder, rfout=None):
-    time = np.linspace(0.0, 1.0 / FBB, ROWS)
+    time = np.linspace(-2.0 / FLO, 1.0 / FBB, ROWS)
     if rfout is None:
         rfout = np.cos(2 * np.pi * 17 * FBB * time) + 0.01 * np.cos(2 * np.pi * 47 * FBB * time)
     load = 0.1 * np.cos(2 * np.pi * 17 * FBB * time)
-    wavefile.write_record(folder, {"time": time, "v(rfout)": rfout, "v(load)": load}, {"fbb_hz": FBB})
+    wavefile.write_record(folder, {"time": time, "v(rfout)": rfout, "v(load)": load}, {"flo_hz": FLO, "fbb_hz": FBB})
 
 
 def edit_line(folder, name, number, text):
@@ -62,7 +63,7 @@ INFO_CASES = {
     "unparsed_line": ("fbb_hz 15.625e6\n", "unparsed line"),
     "unparsed_value": ("fbb_hz = 15.6 MHz\n", "unparsed value"),
     "absent_name": ("flo_hz = 250e6\n", "gives no fbb_hz"),
-    "non_finite": ("fbb_hz = nan\n", "gives no fbb_hz"),
+    "non_finite": ("flo_hz = 250e6\nfbb_hz = nan\n", "gives no fbb_hz"),
 }
 
 
@@ -131,10 +132,10 @@ def test_harmonics_non_finite_figure_fails(tmp_path):
 def test_harmonics_late_non_finite_figure_prints_nothing(tmp_path):
     print("a silent load gives pout of -inf after finite rejection figures, and nothing is printed")
     chain_record(tmp_path)
-    time = np.linspace(0.0, 1.0 / FBB, ROWS)
+    time = np.linspace(-2.0 / FLO, 1.0 / FBB, ROWS)
     rfout = np.cos(2 * np.pi * 17 * FBB * time) + 0.01 * np.cos(2 * np.pi * 47 * FBB * time)
     wavefile.write_record(tmp_path, {"time": time, "v(rfout)": rfout, "v(load)": np.zeros(ROWS)},
-                          {"fbb_hz": FBB})
+                          {"flo_hz": FLO, "fbb_hz": FBB})
     result = run_harmonics(tmp_path)
     assert result.returncode != 0
     assert "pout_dbm is not finite" in result.stderr
