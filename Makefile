@@ -87,9 +87,12 @@ plots: setup rtl layout
 	$(PYTHON) scripts/plots.py wakeup build/plots/wakeup/spec/wakeup/tt doc/plots/wakeup_tt.png \
 		--title "wakeup bench, tt, 100 MHz LO, extracted core, under the sequencer"
 
-# Whole sign-off run
+# Whole sign-off run of every configuration, as CI runs it
 signoff: setup rtl layout
-	signoff run $(CONFIG)
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff: $$config"; signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

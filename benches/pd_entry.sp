@@ -150,10 +150,10 @@ let vdi_target = 0.95*vdi_run
 meas tran vdi_back when vdi=$&vdi_target rise=last from=$&drv_at to=$&tstop
 
 * Largest voltage across any terminal pair of a covered device, from running on
-* The window opens 10 ns before entry. Until then the counter is still leaving the
-* operating point, a start the chip never makes, and the LO pull-up gates overshoot
-* vclk by up to 1 V meanwhile. vgs, vds and vbs are read from each device, and the
-* bulk pairs read zero where the bulk is on the source.
+* The window opens 10 ns before entry. Before the counter started from reset, the
+* transient operating point left the LO pull-up gates up to 1 V above vclk there, and
+* the start from reset has not been checked since. vgs, vds and vbs are read from each
+* device, and the bulk pairs read zero where the bulk is on the source.
 let points = length(time)
 let stress_from = entry - 10e-9
 let in_window = time ge stress_from

@@ -45,7 +45,9 @@ that are not built yet, and those parts stand in ``signoff/pending``.
      - serious
      - The model takes the lo edge times and branch conductances from the
        same run and netlist as the transistor figure it is compared with.
-     - The model bench, to come, with a planted 10 ps phase delay.
+     - The model bench (row ``model_agreement_db``, two fixed-seed samples
+       at tt), and the planted phase-7 buffer fault, which fails the model's
+       own row ``model_hr_db``.
    * - R4
      - The match presents about 183 ohm at LO but 45 ohm at 3LO and 24 ohm at
        5LO, so HR at rfout reads 6 to 15 dB better than in the core, and a
@@ -53,7 +55,9 @@ that are not built yet, and those parts stand in ``signoff/pending``.
      - serious
      - The model takes the driver and match transfer at LO, 3LO and 5LO from
        an AC run at the same corner.
-     - The model bench, to come. ``driver_gain`` prints the transfer ratio.
+     - The model bench takes the transfer at every bin from an AC run at
+       the same corner (``model/measure.py``). ``driver_gain`` prints the
+       transfer ratio.
    * - R5
      - At ff, 85 C with vclk 1.98 V and vdda 1.62 V, an LO driver PMOS on vclk
        with its gate at vdda sees 0.36 V of gate drive, and eight drivers
@@ -79,8 +83,11 @@ that are not built yet, and those parts stand in ``signoff/pending``.
      - moderate
      - Steady-state benches instantiate the upconverter with its enables
        held at vdda. The sequencer acts only in ``wakeup`` and ``powerdown``.
-     - ``chain`` at tt timed, and run with two windows that must agree
-       within 0.5 dB (``window_delta_db``).
+     - ``chain`` prints ``drift_mv``, the change of rfout's mean across
+       its window, which the rows ``chain_drift_mv`` (and its variants),
+       ``ripple_drift_mv``, ``model_drift_mv`` and ``core_hr_drift_mv``
+       hold within 1.5 mV. ``window_delta_db`` is printed with two windows
+       and judged by no row.
    * - R8
      - About 100 um of PMOS per phase on vclk leaks 0.3 to 0.9 uA at ff,
        85 C against a 0.2 uA line.
@@ -206,8 +213,8 @@ netlist shows that its case does not arise.
        halving the transient's maximum step from 4 to 2 ps moved HR3, HR5 and
        pout at tt by under 0.05 dB on the first cut of the driver. The transfer needed by the model stays
        with the model.
-     - ``chain`` at tt with a 2 ps and a 4 ps step. The model bench, to
-       come.
+     - ``chain`` at tt with a 2 ps and a 4 ps step. The model bench, which
+       takes the transfer at each bin from an AC run.
    * - A6
      - The always-on start-up pull-up could draw power-down current, or fight
        the power-down clamp.
@@ -271,8 +278,10 @@ its own (L1).
      - The read-out also prints the rejection of the core's output
        current, sensed by 0 V sources between the core and the driver.
      - ``core_hr`` (bench LO phases, row ``core_hr_db`` in the core's own
-       configuration) and ``core_current`` (real LO path) print
-       ``core_hr3_db``, ``core_hr5_db`` and ``core_hr_db``.
+       configuration, which reads rfout) and ``core_current`` (real LO
+       path) print ``core_current_hr3_db``, ``core_current_hr5_db`` and
+       ``core_current_hr_db`` on the core's current. No row holds them
+       yet.
    * - F3
      - When the output never came within 1 dB, the wake-up read-out
        printed the record length after release (249.95 ns) as
@@ -396,3 +405,140 @@ common to every quad. It also noted that a gap or overlap between
 complementary LO phases modulates the sum-node conductance at 4LO, a
 mechanism that the plan's rejection budget leaves out. That mechanism is
 the one behind F1, and the model holds it.
+
+Review of the sign-off runs
+---------------------------
+
+The netlists, benches, scripts and tests of the macro that signed off were
+read again, and ``chain``, ``ripple`` and ``lo_phases`` were rerun. The
+findings, the fixes and the runs that cover them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``chain`` at tt read HR3 50.78 dB, the image 50.6 dB and pout
+       -3.53 dBm in its window at 100 ns, against 49.10 dB, 68.8 dB and
+       -3.52 dBm at 300 ns. The driver's Cc had not settled.
+     - serious
+     - The benches start from a converged operating point (S2) and read
+       after 200 ns. A settle sweep (``doc/failures.md``) shows that HR3,
+       HR5 and pout stay within 0.2 dB of the longest run wherever the drift
+       figure is within 1.5 mV, and the image only within 0.1 mV.
+     - Rows ``chain_drift_mv``, ``chain_drift_mv_nominal``,
+       ``chain_drift_mv_100mhz``, ``chain_drift_mv_vclk_high``,
+       ``chain_drift_mv_vdda_low``, ``ripple_drift_mv``, ``model_drift_mv``
+       and ``core_hr_drift_mv``.
+   * - S2
+     - 15 of 26 ``chain`` runs and every ``ripple`` run started from
+       ngspice's transient fallback, with sum_p at 0.40 to 0.46 V and sum_n
+       at 0.25 to 0.31 V. One such run read HR3 36.4 dB at ss_cold with
+       vclk 1.98 V against 52.0 dB converged.
+     - serious
+     - The counter is held in reset at the operating point and released at
+       2 ns, which makes the operating point converge, and each baseband
+       sine starts from the common mode, so both sum nodes start at their
+       running level whatever the LO state in reset. The ripple bench steps
+       its I pair out from the common mode after the operating point.
+     - ``scripts/run_times.py`` in ``.ci/run`` lists every run that took
+       the fallback.
+   * - S3
+     - No figure showed whether a window was read before the circuit
+       settled.
+     - serious
+     - ``scripts/harmonics.py`` prints ``drift_mv``, the mean of rfout over
+       the LO period that ends the window against the one just before it,
+       one baseband period earlier, so that every steady tone cancels.
+     - The drift rows of S1, and pytest cases with a known ramp and with
+       steady tones.
+   * - S4
+     - The read-out assumed LO = 16 fbb without checking it, the ripple
+       tone was set apart from flo, and the core's current was printed as
+       ``core_hr_db``, the name of the row that reads rfout.
+     - moderate
+     - Every chain-class deck writes flo into its record, the read-out
+       fails unless LO is 16 fbb, the ripple tone is flo/16, and the core
+       figures are printed as ``core_current_*``.
+     - pytest cases (LO at 200 MHz against a 15.625 MHz tone, a record
+       without flo).
+   * - S5
+     - CI took 85 minutes of wall time and 455 CPU-minutes, which cannot
+       finish on a 2-core machine within 120 minutes.
+     - serious
+     - KLU in the chain-class decks (about a fifth faster, figures equal
+       within 0.01 dB), a step cap of 1/(1000 flo) (10 ps at 100 MHz, HR
+       within 0.07 dB of 4 ps), the wake-up reference from its own 250 ns
+       run, the phase-7 fault aimed at ``lo_phases``, and both
+       configurations run side by side. The 200 ns settle that S1 needs
+       costs more than these save, so the aim is not met (README).
+     - The CPU table that ``.ci/run`` prints.
+   * - S6
+     - ``buffer_loop`` and ``buffer_sweep`` loaded the sum nodes with
+       10 pF to ground, and ``driver_loop`` fed the core from ideal 0.35 V
+       sources.
+     - moderate
+     - Each loop carries its real neighbours: the driver with its
+       off-core network on the buffers, and the four buffers on the driver.
+       The margins read 67.7, 68.9 and 69.1 degrees (buffer) and 64.7,
+       60.3 and 70.5 degrees (driver) at tt, ss_cold and ff_hot, against
+       66.4, 67.0, 68.0 and 64.6, 60.1, 70.3 with the stand-ins.
+     - Rows ``buffer_pm_deg`` and ``driver_pm_deg``.
+   * - S7
+     - No row held device stress. With the clock running into power-down,
+       the clock buffer's inputs rode 0.38 V past the rails (2.18 V at tt,
+       2.36 V at ff_hot across xsn_p), and the LO drivers' foot was pulled
+       0.24 V below vss at entry.
+     - serious
+     - ``pd_entry`` prints ``stress_max_v`` over every terminal pair of the
+       driver, the LO drivers, the clock buffer and the baseband buffers.
+       Input shunts in power-down and a foot hold in reset bring tt and
+       ss_cold under 2.03 V. ff_hot still reads 2.14 V.
+     - Row ``pd_entry_stress_max_v``, pending at ff_hot.
+   * - S8
+     - No fault showed that a circuit slip moves a figure of the model, the
+       phase-7 fault was caught only through a duty check, and the layout
+       fault was an injection no script would hold.
+     - moderate
+     - Row ``model_hr_db`` and fault ``weak_phase_buffer_model`` (model
+       25.8 and 26.0 dB under the fault, 48.7 and 49.1 dB without it), row
+       ``lo_edge_skew_ps`` (13 ps, derived from the 32 dB budget; the fault
+       puts lo3's falling edge 111 ps late at tt), and a quad-table entry
+       with its phases swapped as the layout fault.
+     - Faults ``weak_phase_buffer``, ``weak_phase_buffer_model`` and
+       ``layout_swapped_phase``.
+   * - S9
+     - Tests that could not see what they named, a model whose agreement
+       did not cover the yield's path, and the LO path typed three times.
+     - moderate
+     - The last-window test asserts the last window's pout, the envelope
+       test checks ready_margin_ns against a record built with a known
+       answer, the model's tests assert what they print,
+       ``channel_conductance`` has a known-answer test, the yield and the
+       bench read one record through one reader, and ``benches/lo_path.inc``
+       holds the LO path.
+     - ``make test``, and ``lo_recover`` and ``core_current`` reading the
+       same figures at tt before and after.
+   * - S10
+     - The README repeated the datasheet and its quick start left out a
+       configuration.
+     - minor
+     - The README keeps the design, one results table, the quick start and
+       the pointers, and ``make signoff`` runs every configuration.
+     - ``make signoff``.
+   * - S11
+     - Comments gave the phase buffer's PMOS its NMOS's reason, stated a
+       40 MHz input pole in the clock buffer (the corner is 306 MHz at tt
+       and 90 MHz at ss_cold), sized the LO driver for 30 fF where the core
+       adds 100 fF, and put MIM bottom plates on x while the wire loads put
+       them on the sum nodes.
+     - minor
+     - Reasons corrected, LO edges restated from ``lo_phases`` (85 and
+       62 ps at ss_cold), bottom plates placed on the low-impedance side
+       with their wire loads.
+     - ``lo_phases`` at tt and ss_cold.

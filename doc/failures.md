@@ -103,6 +103,10 @@ These figures come from `lo_recover` on the schematic, with the LO driver's pull
 
 These figures come from `wakeup` on the schematic. The earlier deck was not run at ss_cold or ff_hot. With the longer record one run takes 861 s of CPU time at tt, 1329 s at ss_cold and 1125 s at ff_hot.
 
+**Reference copy doubled the wake-up run.** `wakeup` simulated a second upconverter, enabled from time zero, beside the macro for the whole 385 ns record, and the pair fell back to a transient operating point that started the powered-down baseband and core nodes at 0.34 V instead of 1.79 V. The bench is now a command (`scripts/wakeup.py`) that runs the macro deck, then the upconverter alone for 250 ns (`benches/wakeup_reference.sp`), and reads the settled carrier over that run's last five periods. The read-out fails if that carrier still moves by more than 0.02 dB against the five periods before. At 250 ns the reference reads within 0.001 dB of a 385 ns run at tt, ss_cold and ff_hot, and at 200 ns it still moved 0.03 dB at tt. The macro alone converges to its operating point at every corner, and `wakeup` reads 110.2, 125.6 and 104.7 ns at tt, ss_cold and ff_hot against 113.4, 128.5 and 104.7 ns before (extracted core). One run at tt took 1447 s of CPU time against 2231 s.
+
+**Reference run hung on its operating point.** The first sign-off run with the separate reference ran the upconverter with its counter running from time zero. At tt ngspice found no operating point, fell back to a transient one, and had not finished it after 36 minutes of CPU time, where the same deck at ss_cold and ff_hot took 8 to 15 minutes in all. The reference now holds the counter in reset at the operating point and steps its I pair out from the common mode at 2 ns, as the chain bench does. Its operating point then converges by dynamic gmin stepping, the run takes 260 s at tt, and the read-out gives the same carrier within 0.02% (294.61 against 294.66 mV).
+
 ## Output power at ss_cold
 
 **pout 0.04 dB short at ss_cold.** The first whole-chain sign-off run read pout from -5.17 to -6.04 dBm over the six ss_cold samples against the specification's -6 dBm, with -3.8 to -4.3 dBm at tt and ff_hot. At ss_cold the inverter needed about 1.55 V, so its header ran in triode with 72 mV across it and the current (2.2 mA) was set by the inverter's own threshold. The gain is limited by the inverter's input capacitance through Cc against the core's 185 ohm, not by gm, so a smaller PMOS at a shorter length gains twice. The attempts, all on `driver_gain` (pout in dBm at tt, ss_cold and ff_hot):
@@ -118,13 +122,39 @@ These figures come from `wakeup` on the schematic. The earlier deck was not run 
 
 Attempt 1 moved the limit to the header (156 mV across it at ss_cold) and raised gds, which cost 0.6 to 0.85 dB at tt and ff_hot. Attempt 5 is the design, and `chain` at ss_cold reads -3.87 to -4.30 dBm over the six samples. The larger header gate needed 9 pF of wake-up kick instead of 3.6 pF, or vdi came up slowly and the ss_cold wake-up grew from 158 to 173 ns. More current alone does not help at ff_hot, where 17 mA reads below 9 mA with the same devices, because of large-signal compression.
 
+## Device stress
+
+**Clock inputs past the rails in power-down.** In power-down b_p is pinned to vdda and b_n to vss, so a_p and a_n settle on those rails through the 20 kohm feedback resistors, and the 200 fF coupling capacitors keep about 0.38 V of a running clock on them. `pd_entry` read `stress_max_v` 2.18, 2.00 and 2.36 V at tt, ss_cold and ff_hot, across gate and bulk of xsn_p (schematic blocks, extracted core), against the 2.03 V of the project row. Each input is now shunted in power-down to the rail it rests on (40 um PMOS on a_p, 8 um NMOS on a_n), and each side carries the other side's shunt as an off dummy whose source sits on its own rail, so the loads match while running and nothing leaks in power-down. A first wiring of the dummies leaked 1.7 uA from vdda at ff_hot.
+
+**LO driver foot below vss at entry.** When ph fell with the footer already off, xpd's gate pulled the foot node 0.24 V below vss, and xpd read 2.05 V (tt) and 2.14 V (ff_hot) from drain to source. The foot is now held at vss in reset through two minimum NMOS in series, the one on foot gated by rest, because a hold under a resting-high ph opened a 5 uA leak from vclk through the off pull-up at ff_hot. With both fixes `stress_max_v` reads 1.985 V at tt and 1.836 V at ss_cold. ff_hot still reads 2.138 V: the drivers of lo0 to lo3 (foot below vss when ph falls after the footer is off), the baseband buffers' bn at wake-up (2.135 V), the LO driver preset at counter start (2.12 V), the driver's setb after drv_en (2.06 V) and release kicks in the clock buffer (up to 2.056 V). The row stands in `signoff/pending` at ff_hot. `lo_phases` moved by under 0.06 ps on every edge and `powerdown` reads 0.141 uA at ff_hot.
+
 ## Sign-off configuration
 
 **Planted fault did not apply.** The first whole sign-off run reported the `no_startup` fault as an error, because its patch carried comment lines of `spice/bias.spice` that had since changed, and its hunk failed. The patch was regenerated with `diff -u` against the committed file, and the fault run now fails `bias_start_ns` at all three corners (start_ns reads 300 ns, the record's length).
 
 **Wake-up row could not run.** In the same run `wakeup_ns` stopped with "no file spice/sequencer.spice". A row that sweeps vdd makes signoff read each instantiated cell's schematic for its supply ports, and the sequencer had only its synthesised netlist. The configuration now names that netlist as the sequencer's schematic too.
 
-**Still open: chain figures taken from a transient operating point.** With the final counter and bias, `chain` at the ss_vclk_high crossing (ss, vdda 1.62 V, vclk 1.98 V, -40 C) read HR3 36.4 dB, HR5 39.7 dB and the image 27.0 dB, against 50.8, 55.6 and 48.5 dB on the circuits before. The LO duty read 49.7 to 49.9% on every net and the counter ran the legal loop, but the output's DC level was 867 mV against about 740 mV elsewhere. ngspice had not found the operating point by gmin or source stepping and had fallen back to a transient one, which started sum_p at 0.79 V and left the driver's coupling capacitor, which settles through Rf over about 200 ns, still charging in the 100 to 164 ns window. Ten of the 22 `chain` runs at the three corners in the previous sign-off run had taken the same fallback. An operating-point run of that deck with `.option rshunt=1e12` (1 Tohm from every node to ground) converged at the first dynamic gmin stepping, with sum_p at 0.351 V and the output at 0.737 V, and `chain` and `ripple` now carry the option, which draws under 2 pA a node. The rerun at ss_vclk_high then took its operating point by gmin stepping and read 52.0 dB. The option does not cure the fallback in general: in the sign-off run of `.ci/run` on commit ef1dba8, 15 of the 26 `chain` runs and all three `ripple` runs still fell back, and signoff notes it. Their output DC levels (715 to 778 mV) lie within the spread of the runs that converged, so none of them shows the unsettled driver, but the bench has no check that fails when the output's DC level is still moving, and one is still to be added.
+**Chain figures taken before the output settled.** With the final counter and bias, `chain` at the ss_vclk_high crossing (ss, vdda 1.62 V, vclk 1.98 V, -40 C) read HR3 36.4 dB, HR5 39.7 dB and the image 27.0 dB, against 50.8, 55.6 and 48.5 dB on the circuits before. ngspice had found no operating point by gmin or source stepping and had fallen back to a transient one, which started sum_p at 0.79 V and left the driver's Cc still charging in the 100 to 164 ns window. `.option rshunt=1e12` made that one run converge, but in the sign-off run of `.ci/run` on commit ef1dba8, 15 of the 26 `chain` runs and all three `ripple` runs still fell back. A rerun of `chain` at tt with nominal devices and windows from 20 to 404 ns showed that even figures from converged runs moved after 100 ns: HR3 read 50.76 dB, the image 50.6 dB and pout -3.527 dBm at 100 ns, against 49.10 dB, 68.8 dB and -3.521 dBm from 250 ns on.
+
+The cause of the fallback is the counter. With it running at time zero, the dynamic flop nodes and the mid-rail clock buffer have no DC solution near the running state. The steady-state benches now hold the counter in reset at the operating point and release it at 2 ns, as the sequencer raises cnt_run, and the operating point converges by gmin stepping at tt, ss_cold, ff_hot and both split-supply corners. In reset the LO drivers' footers are off and lo0 to lo3 float, at 0.41 V at ss_cold, so a baseband tone already at full scale left sum_p at 0.320 V and sum_n at 0.382 V there, charged into Cc and Cd. Each baseband sine now starts from the common mode (Q at time zero, I a quarter period later), and the ripple bench steps its I pair out from the common mode at 2 ns, so both sum nodes start at their running level.
+
+A converged start does not settle at once. Starting the LO and the tone kicks the mean of rfout by 5 to 15 mV, and the driver's loop (unity gain near 8 MHz) rings it out over about 150 ns at tt and 200 ns at ss_cold. `scripts/harmonics.py` prints `drift_mv`, the mean of rfout over the LO period that ends the window against the one just before the window, one baseband period earlier, so that every steady tone cancels. A plain mean over two LO periods of the window keeps about 6% of the tone at LO + fbb, which is not a whole number of cycles in an LO period. The sensitivity was taken from five long records at 250 MHz, nominal devices, read in windows starting every 10 ns from 40 ns and compared with the record's last window (the earlier bench with the transient start, at tt, to 340 ns; the counter released at 2 ns with the tone running, at tt, to 340 ns; the final bench at tt, ss_cold and ff_hot, to 212 ns):
+
+| Drift within | Windows | Worst HR3, HR5 or pout error | Worst image error |
+|---|---|---|---|
+| 0.1 mV | 41 | 0.01 dB | 0.10 dB |
+| 0.2 mV | 47 | 0.02 dB | 0.23 dB |
+| 0.5 mV | 61 | 0.05 dB | 0.97 dB |
+| 1.0 mV | 73 | 0.09 dB | 5.63 dB |
+| 1.5 mV | 79 | 0.11 dB | 5.63 dB |
+| 2.0 mV | 81 | 0.27 dB | 5.63 dB |
+| 3.0 mV | 87 | 0.33 dB | 14.13 dB |
+
+So HR3, HR5 and pout stay within 0.2 dB of the longest window wherever the drift is within 1.5 mV, which the drift rows hold. The image, 69 dB down at tt, moves by about 1 dB per 0.5 mV of drift, because a ramp leaks into bin 15 at about 1/(15 pi) of its size. It stays within 0.2 dB only under 0.1 mV, which needs 150 ns at tt and over 210 ns at ss_cold, so no row holds it. The settle is now 200 ns. The final bench then reads drift of 0.06 mV at tt and 0.39 mV at ss_cold at 250 MHz, 0.41 mV at ss_cold at 100 MHz, 0.27 mV in `core_hr` at ss_cold and 0.46 mV in `ripple` at ss_cold (nominal devices). At 100 ns the same benches read up to -3.3 mV (100 MHz, ss_cold, 150 ns) and -2.5 mV (`core_hr`, ss_cold), which would fail the rows.
+
+**Coarser time step missed the accuracy bound.** A step cap of 1/(512 flo) halves the CPU time of a chain run, and moved HR3 by 0.03 dB at tt and 250 MHz, but by 0.19 dB at ss_cold and 0.46 dB at tt and 100 MHz, against the 0.1 dB bound, so the cap stays at 1/(1000 flo). That is 4 ps at 250 MHz as before, and 10 ps at 100 MHz, where HR3 and HR5 moved by 0.07 and 0.09 dB at tt and 0.01 and 0.02 dB at ss_cold against 4 ps, and pout by under 0.01 dB.
+
+**Planted phase-7 fault caught through a duty check.** The fault that leaves the phase-7 buffer's final pull-up at one sixth of its width (`tests/faults/phase7_weak_pullup.patch`) makes lo3 fall late, but it was caught only by the duty check of `counter_recovery`, and its effect on the model existed only as a record. `lo_phases` now prints `edge_skew_ps`, the largest distance of any of the 16 LO edges from its slot, which reads 111, 203 and 90 ps under the fault at tt, ss_cold and ff_hot against 2.9, 3.4 and 1.0 ps without it, and the row `lo_edge_skew_ps` (13 ps) fails at every corner. On the model bench's two samples at tt the model reads 25.77 and 26.04 dB under the fault, against 48.67 and 49.06 dB without it, so the row `model_hr_db` (at least 32 dB) fails too.
 
 ## Core layout
 
