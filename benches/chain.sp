@@ -44,11 +44,13 @@ xoffcore rfout load 0 offcore fc={flo}
 vfbb fbb_probe 0 {fbb}
 vflo flo_probe 0 {flo}
 
-* Cap the step at a thousandth of an LO period, 4 ps at 250 MHz
-
+* Step control
+* An 8 ps cap with trtol 3 moved HR3, HR5 and pout by under 0.07 dB against a 4 ps cap
+* with the default trtol at tt and ss_cold, in about 60% of the CPU time. A 16 ps cap
+* with the default trtol moved HR5 by 0.18 dB.
 * KLU solves these decks about a fifth faster than the default, with the same figures
-.option klu
-.tran 1p {settle + windows/fbb} {settle - 2/flo} {1/(1000*flo)}
+.option klu trtol=3
+.tran 1p {settle + windows/fbb} {settle - 2/flo} 8p
 
 .control
 set num_threads=1

@@ -62,9 +62,9 @@ save v(vdda) v(drv_en) v(rfout) v(xdut.ib_drv) v(entry_probe) v(drv_at_probe)
 * each LO driver, so the core's switch gates are held through it. The counter, the
 * bias and the core are not covered.
 set driver_devices = ( xdiode.msky130_fd_pr__pfet_01v8_hvt xpass.msky130_fd_pr__nfet_01v8 xrelease.msky130_fd_pr__pfet_01v8 xenb_p.msky130_fd_pr__pfet_01v8 xenb_n.msky130_fd_pr__nfet_01v8 xheader.msky130_fd_pr__pfet_01v8_hvt xn.msky130_fd_pr__nfet_01v8_lvt xp.msky130_fd_pr__pfet_01v8_lvt xsetb_p.msky130_fd_pr__pfet_01v8_hvt xsetb_n.msky130_fd_pr__nfet_01v8 xset1.msky130_fd_pr__nfet_01v8 xset2.msky130_fd_pr__nfet_01v8 )
-set lodrv_devices = ( xpu.msky130_fd_pr__pfet_01v8 xpd.msky130_fd_pr__nfet_01v8 xkeep.msky130_fd_pr__pfet_01v8_hvt xenb_p.msky130_fd_pr__pfet_01v8_hvt xenb_n.msky130_fd_pr__nfet_01v8 xpre_a.msky130_fd_pr__nfet_01v8 xpre_b.msky130_fd_pr__nfet_01v8 xpre_c.msky130_fd_pr__pfet_01v8_hvt xpre_d.msky130_fd_pr__pfet_01v8_hvt xfoot.msky130_fd_pr__nfet_01v8 xfoot_hold.msky130_fd_pr__nfet_01v8 xfoot_sel.msky130_fd_pr__nfet_01v8 )
+set lodrv_devices = ( xpu.msky130_fd_pr__pfet_01v8 xpd.msky130_fd_pr__nfet_01v8 xkeep.msky130_fd_pr__pfet_01v8_hvt xenb_p.msky130_fd_pr__pfet_01v8_hvt xenb_n.msky130_fd_pr__nfet_01v8 xpre_a.msky130_fd_pr__nfet_01v8 xpre_b.msky130_fd_pr__nfet_01v8 xpre_c.msky130_fd_pr__pfet_01v8_hvt xpre_d.msky130_fd_pr__pfet_01v8_hvt xfoot.msky130_fd_pr__nfet_01v8 xfoot_hold.msky130_fd_pr__nfet_01v8 xfoot_sel.msky130_fd_pr__nfet_01v8 xfoot_fast.msky130_fd_pr__nfet_01v8 )
 set clkbuf_devices = ( xenb_n.msky130_fd_pr__nfet_01v8 xenb_p.msky130_fd_pr__pfet_01v8_hvt xsp_h.msky130_fd_pr__pfet_01v8_hvt xsp_p.msky130_fd_pr__pfet_01v8 xsp_n.msky130_fd_pr__nfet_01v8 xsp_f.msky130_fd_pr__nfet_01v8 xsp_pin.msky130_fd_pr__pfet_01v8_hvt xsp_dum.msky130_fd_pr__nfet_01v8 xsn_h.msky130_fd_pr__pfet_01v8_hvt xsn_p.msky130_fd_pr__pfet_01v8 xsn_n.msky130_fd_pr__nfet_01v8 xsn_f.msky130_fd_pr__nfet_01v8 xsn_pin.msky130_fd_pr__nfet_01v8 xsn_dum.msky130_fd_pr__pfet_01v8_hvt xsh_p.msky130_fd_pr__pfet_01v8 xsh_pd.msky130_fd_pr__nfet_01v8 xsh_n.msky130_fd_pr__nfet_01v8 xsh_nd.msky130_fd_pr__pfet_01v8 xcp_h.msky130_fd_pr__pfet_01v8_hvt xcp_p.msky130_fd_pr__pfet_01v8 xcp_n.msky130_fd_pr__nfet_01v8 xcp_f.msky130_fd_pr__nfet_01v8 xcn_h.msky130_fd_pr__pfet_01v8_hvt xcn_p.msky130_fd_pr__pfet_01v8 xcn_n.msky130_fd_pr__nfet_01v8 xcn_f.msky130_fd_pr__nfet_01v8 xcp_pin.msky130_fd_pr__nfet_01v8 xcn_pin.msky130_fd_pr__pfet_01v8_hvt xcp_dum.msky130_fd_pr__pfet_01v8_hvt xcn_dum.msky130_fd_pr__nfet_01v8 xxp_n.msky130_fd_pr__nfet_01v8 xxp_p.msky130_fd_pr__pfet_01v8_hvt xxn_n.msky130_fd_pr__nfet_01v8 xxn_p.msky130_fd_pr__pfet_01v8_hvt xi3p_n.msky130_fd_pr__nfet_01v8 xi3p_p.msky130_fd_pr__pfet_01v8_hvt xi3n_n.msky130_fd_pr__nfet_01v8 xi3n_p.msky130_fd_pr__pfet_01v8_hvt xi4_n.msky130_fd_pr__nfet_01v8 xi4_p.msky130_fd_pr__pfet_01v8_hvt xi4d_n.msky130_fd_pr__nfet_01v8 xi4d_p.msky130_fd_pr__pfet_01v8_hvt )
-set bbbuf_devices = ( xinvp.msky130_fd_pr__pfet_01v8 xinvn.msky130_fd_pr__nfet_01v8 xhead.msky130_fd_pr__pfet_01v8_hvt xdiode.msky130_fd_pr__pfet_01v8_lvt xtail.msky130_fd_pr__pfet_01v8_lvt xsrcn.msky130_fd_pr__pfet_01v8_lvt xsrcr.msky130_fd_pr__pfet_01v8_lvt xsrcc.msky130_fd_pr__pfet_01v8_lvt xnref.msky130_fd_pr__nfet_01v8 xsinkp.msky130_fd_pr__nfet_01v8 xcbias.msky130_fd_pr__nfet_01v8_lvt xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt xm5.msky130_fd_pr__nfet_01v8 xm6.msky130_fd_pr__nfet_01v8 xm7.msky130_fd_pr__nfet_01v8_lvt xm8.msky130_fd_pr__nfet_01v8_lvt xm9.msky130_fd_pr__pfet_01v8_lvt xm10.msky130_fd_pr__pfet_01v8_lvt xfp.msky130_fd_pr__pfet_01v8_lvt xfn.msky130_fd_pr__nfet_01v8_lvt xrp1.msky130_fd_pr__pfet_01v8_lvt xrp2.msky130_fd_pr__pfet_01v8_lvt xrn2.msky130_fd_pr__nfet_01v8_lvt xrn1.msky130_fd_pr__nfet_01v8_lvt xfootr.msky130_fd_pr__nfet_01v8 xpo.msky130_fd_pr__pfet_01v8_lvt xno.msky130_fd_pr__nfet_01v8_lvt xfoot.msky130_fd_pr__nfet_01v8 xoffa.msky130_fd_pr__pfet_01v8 xoffx.msky130_fd_pr__pfet_01v8 xoffp.msky130_fd_pr__pfet_01v8 xoffn.msky130_fd_pr__nfet_01v8 )
+set bbbuf_devices = ( xinvp.msky130_fd_pr__pfet_01v8 xinvn.msky130_fd_pr__nfet_01v8 xhead.msky130_fd_pr__pfet_01v8_hvt xdiode.msky130_fd_pr__pfet_01v8_lvt xtail.msky130_fd_pr__pfet_01v8_lvt xsrcn.msky130_fd_pr__pfet_01v8_lvt xsrcr.msky130_fd_pr__pfet_01v8_lvt xsrcc.msky130_fd_pr__pfet_01v8_lvt xnref.msky130_fd_pr__nfet_01v8 xsinkp.msky130_fd_pr__nfet_01v8 xcbias.msky130_fd_pr__nfet_01v8_lvt xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt xm5.msky130_fd_pr__nfet_01v8 xm6.msky130_fd_pr__nfet_01v8 xm7.msky130_fd_pr__nfet_01v8_lvt xm8.msky130_fd_pr__nfet_01v8_lvt xm9.msky130_fd_pr__pfet_01v8_lvt xm10.msky130_fd_pr__pfet_01v8_lvt xfp.msky130_fd_pr__pfet_01v8_lvt xfn.msky130_fd_pr__nfet_01v8_lvt xrp1.msky130_fd_pr__pfet_01v8_lvt xrp2.msky130_fd_pr__pfet_01v8_lvt xrn2.msky130_fd_pr__nfet_01v8_lvt xrn1.msky130_fd_pr__nfet_01v8_lvt xfootr.msky130_fd_pr__nfet_01v8 xpo.msky130_fd_pr__pfet_01v8_lvt xno.msky130_fd_pr__nfet_01v8_lvt xfoot.msky130_fd_pr__nfet_01v8 xoffa.msky130_fd_pr__pfet_01v8 xoffx.msky130_fd_pr__pfet_01v8 xoffp.msky130_fd_pr__pfet_01v8 xoffn.msky130_fd_pr__nfet_01v8 xholdon.msky130_fd_pr__pfet_01v8 xhold.msky130_fd_pr__pfet_01v8_lvt )
 
 * Build the full instance paths
 set covered = ( )
@@ -188,7 +188,7 @@ foreach device $covered
 end
 
 * Print nothing unless every measure found its event
-if (over_peak lt -900) or (vdi_run le 0) or (vdi_back le 0) or (devices_read lt 282)
+if (over_peak lt -900) or (vdi_run le 0) or (vdi_back le 0) or (devices_read lt 298)
   echo "pd_entry: error: a measure failed, no figure printed"
   quit 1
 end

@@ -20,10 +20,11 @@ def runs(top):
             continue
         seconds = os.path.getmtime(os.path.join(folder, end)) - os.path.getmtime(os.path.join(folder, start))
         fallbacks = 0
-        for name in files:
-            if name.endswith(".log"):
-                with open(os.path.join(folder, name), errors="replace") as handle:
-                    fallbacks += handle.read().count(FALLBACK)
+        for inner, _, names in os.walk(folder):
+            for name in names:
+                if name.endswith(".log"):
+                    with open(os.path.join(inner, name), errors="replace") as handle:
+                        fallbacks += handle.read().count(FALLBACK)
         parts = os.path.relpath(folder, top).split(os.sep)
         yield parts, max(seconds, 0.0), fallbacks
 

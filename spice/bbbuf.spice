@@ -3,7 +3,7 @@
 
 * enable inverter
 xinvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: drives the header and one clamp
-xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.5 um: drives the header and one clamp
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.5/1: enb falls over about 1.5 ns, so xoffn still holds bn while the header lifts vbuf
 
 * supply header
 * Every lvt current source sits on vbuf, so that in power-down its leakage is
@@ -20,6 +20,14 @@ xsrcc vcn ib vbuf vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; regular vt: the sinks leak little with full drain voltage in power-down
 xsinkp bp nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1 unit: p-side class-AB stack
 xcbias vcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; cascode w / 17: puts 0.2 to 0.38 V across xm5 and xm6
+
+* bias hold
+* Once the bias is on, its sink pulls ib to vss while the header is still off. At
+* wake-up vbuf then rose 1.9 V above the mirror gates, and the mirrors' surge drove bn
+* 0.15 V below vss and x1 and bp above vdda. xhold keeps ib at its running level until
+* en rises.
+xholdon ibh en vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 um: about the header's drop at 20 uA
+xhold ib ib ibh vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xdiode, so ib waits at its running level
 
 * input pair
 xm1 f1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40/0.5: moderate inversion, 0.3 mS at tt

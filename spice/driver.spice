@@ -103,9 +103,11 @@ cw_pg pg vss 50f
 * Rf alone the inverter then sits railed for over 100 ns. For about 30 ns after the
 * enable rises, two series switches short x to rfout, so the inverter holds its own trip
 * point while Cc charges. The delayed enable then opens them.
+* When the header opens, rfout rises by about 0.8 V in 1 ns and the channel of xset2
+* couples it onto setb, which a 1 um pull-up let reach 80 mV above vdda at ff_hot.
 xsetr en setd vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 0.35 x 50 um: about 45 kohm
 xsetc setd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF: about 30 ns to the inverter threshold
-xsetb_p setb setd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hvt: no leakage with setd low in power-down
+xsetb_p setb setd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; hvt: no leakage with setd low in power-down. 4 um: holds setb within 30 mV of vdda at ff_hot
 xsetb_n setb setd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um: drives two switch gates
 xset1 x en setm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.5 ps=32.2 ; 20 um: about 25 ohm, Cc charges in about 1 ns
 xset2 setm setb rfout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.5 ps=32.2 ; matches xset1

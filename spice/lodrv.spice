@@ -25,17 +25,27 @@ xkeep pgate lo vclk vclk sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=1.45 as
 * is held at vss in reset, so the first edge lifts it to about vdda. A driver whose ph
 * rests high has its gate held at vclk, which is already its running level. Every
 * driver carries both presets, so the loads stay equal.
-xenb_p enb en vclk vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: hvt, so en at vdda leaves it off with vclk 0.36 V above
+xenb_p enb en vclk vclk sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1.5 um: hvt, so en at vdda leaves it off with vclk 0.36 V above. In reset pgate swings with ph through the on xpre_a, and 0.42 um let that lift enb 0.1 V above vclk
 xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: minimum, static
 xpre_a pgate enb pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: discharges Cs within the reset time
 xpre_b pre rest vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: selects the drivers whose ph rests low
-xpre_c pgate rest preup vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: hvt, off with rest at vdda and vclk 0.36 V above
-xpre_d preup en vclk vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: hvt, off while running
+* The PMOS stack has en on the pgate side, so the node between its devices sits at vclk
+* or follows pgate. With the static gate there, en rising at counter start lifted that
+* node about 0.1 V above vclk while pgate sat at vss.
+xpre_c preup rest vclk vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: hvt, off with rest at vdda and vclk 0.36 V above
+xpre_d pgate en preup vclk sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: hvt, off while running
 
 * Footer, off in power-down
 * Its gate sits at vdda while running, so it adds no vclk-dependent delay. With it off
 * no path from vclk remains, even with vclk above vdda.
-xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 ; 24 um: 1.5 times xpd, so the stack costs little speed, and under 0.1 nA off at ff, 85 C
+* The gate follows en through a resistor, so the footer stays on for a few ns after en
+* falls. The counter's reset edge arrives about 1 ns after en, and a driver whose ph rose
+* on it with the footer already off kept lo at vclk with its foot below vss, and ph then
+* lifted lo and pgate above vclk.
+xfoot foot foot_gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7 ; 24 um: 1.5 times xpd, so the stack costs little speed, and under 0.1 nA off at ff, 85 C
+xfoot_delay foot_gate en vss sky130_fd_pr__res_high_po w=0.35 l=30 ; 30 um: about 30 kohm, which with xfoot_cap and the footer's 40 fF of gate keeps the footer on past the counter's reset edge
+xfoot_cap foot_gate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF: two and a half times the footer's gate, so foot rising on a lo fall barely lifts foot_gate. On the resistor alone it rode 0.1 V above vdda
+xfoot_fast en en foot_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 4 um: lifts foot_gate to within a threshold of en at counter start, ahead of the first ph edge. Through the resistor alone ph rose on a half-off footer and lifted lo above vclk
 xfoot_sel foot rest hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: only where ph rests low, since a hold under a resting-high ph opens a leak from vclk through xpd. Its gate is static, so a rising foot kicks no enable
 xfoot_hold hold enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.42 um: holds foot at vss in reset, where a falling ph pulled it 0.24 V below vss through xpd
 

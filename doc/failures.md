@@ -128,6 +128,16 @@ Attempt 1 moved the limit to the header (156 mV across it at ss_cold) and raised
 
 **LO driver foot below vss at entry.** When ph fell with the footer already off, xpd's gate pulled the foot node 0.24 V below vss, and xpd read 2.05 V (tt) and 2.14 V (ff_hot) from drain to source. The foot is now held at vss in reset through two minimum NMOS in series, the one on foot gated by rest, because a hold under a resting-high ph opened a 5 uA leak from vclk through the off pull-up at ff_hot. With both fixes `stress_max_v` reads 1.985 V at tt and 1.836 V at ss_cold. ff_hot still reads 2.138 V: the drivers of lo0 to lo3 (foot below vss when ph falls after the footer is off), the baseband buffers' bn at wake-up (2.135 V), the LO driver preset at counter start (2.12 V), the driver's setb after drv_en (2.06 V) and release kicks in the clock buffer (up to 2.056 V). The row stands in `signoff/pending` at ff_hot. `lo_phases` moved by under 0.06 ps on every edge and `powerdown` reads 0.141 uA at ff_hot.
 
+**LO driver foot below vss when ph rises on a stopped footer.** In the drivers of lo0 to lo3, en falling pulled the isolated foot 0.15 V below vss through the footer's gate overlap. About 1 ns later the counter's reset edge raised ph with the footer already off, so lo could not fall, ph lifted lo and pgate about 60 mV above vclk, and xpd read 2.138 V from drain to source at ff_hot. The footer's gate now follows en through about 30 kohm onto 100 fF, so the footer stays on past the reset edge, and a 4 um diode-connected NMOS from en lifts the gate at counter start. A first try with 100 kohm on the footer's gate alone let the gate ride 0.1 V above vdda on every lo fall (2.09 V from gate to bulk). With the capacitor but no diode, the footer turned on too slowly at counter start and ph lifted lo4 to 2.053 V. xenb_p went from 0.42 to 1.5 um, because pgate swinging with ph through the on xpre_a lifted the weakly held enb 0.1 V above vclk.
+
+**LO driver preset at counter start.** In the drivers of lo4 to lo7 the node between xpre_c and xpre_d sat at vclk between two off devices, and en rising at counter start lifted it to 2.09 V while pgate sat at vss (2.12 V across xpre_c). The two PMOS swapped places, so the en-gated one sits on pgate and the middle node stays at vclk or follows pgate. Swapping the NMOS pair the same way was tried and dropped, because the node between xpre_a and xpre_b then fell below vss at counter start and xpre_b read 2.245 V. With both changes the LO drivers' largest voltage at ff_hot is 2.029 V (xpre_a, gate to drain), every LO duty moved by under 0.01% and every edge by under 0.17 ps in `lo_phases`, and `lo_recover` recovers at ss_cold and ff_hot.
+
+**Clock buffer past the rails at ff_hot, not mended.** The clock buffer reads up to 2.056 V at ff_hot: fcp is pulled 50 mV below vss at entry while c_p overshoots (xcp_n), a_p rides up on vdda as xsh_p releases, c_n and c_p meet the first full-swing edges while their headers are only partly on, hcp floats above vdda at entry, and ck itself overshoots to 2.031 V in steady running. Three mends were tried on a bench of the clock buffer alone and backed out. A slower shunt release (20 kohm and 130 fF on the gate of xsh_p) raised a_p to 2.095 V. A faster enb (xenb_n 2 um, xenb_p 4 um) raised c_n to 2.077 V. Larger pins on c_p and their dummies (2 um) brought the c_p kick to -0.035 V but raised hcp at entry to 2.075 V. A mend must power the second stage before the first stage's outputs swing at release, and lower the running overshoot of ck, which touches the clock's signal path.
+
+**Baseband buffer bn below vss at wake-up.** Once the bias is on, its sink pulls the buffer's ib to vss while the header is still off. When buf_en rose, the header lifted vbuf from 0.35 to 1.9 V in about 0.25 ns with the mirror gates near 0 V, the channel charge of xsrcn was drawn out of bn, which fell to -0.15 V (2.135 V across xsrcn at ff_hot), and the surge that followed drove x1 and bp 60 mV above vdda. A longer enable-inverter pull-down (xinvn at L 1 and 2 um), so that xoffn still holds bn while the header opens, left bn at -0.03 V but x1 still at 2.051 V. A switched diode matched to xdiode, which holds ib at its running level while en is low, kept x1 and bp within 30 mV of vdda, but bn still fell to -0.066 V (2.053 V). Both are kept, and the buffer's largest voltage at ff_hot is 2.011 V. The phase margin moved by under 0.03 degrees. The cost is a slower wake-up at ff_hot (128.9 against 104.7 ns, with a 7.7 dB dip in the envelope about 38 ns after the enables, against 2.1 dB) and 0.173 against 0.141 uA of power-down current at ff_hot.
+
+**Driver preset gate above vdda.** setb is the gate of xset2, whose channel follows rfout. When the header opens, rfout rises by about 0.8 V in 1 ns and coupled setb 82 mV above vdda through a 1 um pull-up (2.062 V at ff_hot). A 4 um pull-up holds it to 2.010 V and lengthens the preset by 2 to 3 ns at tt and ff_hot. Widening the pull-down as well cut the preset at ss_cold from 29.4 to 23.6 ns, so it stays at 1 um.
+
 ## Sign-off configuration
 
 **Planted fault did not apply.** The first whole sign-off run reported the `no_startup` fault as an error, because its patch carried comment lines of `spice/bias.spice` that had since changed, and its hunk failed. The patch was regenerated with `diff -u` against the committed file, and the fault run now fails `bias_start_ns` at all three corners (start_ns reads 300 ns, the record's length).
@@ -153,6 +163,20 @@ A converged start does not settle at once. Starting the LO and the tone kicks th
 So HR3, HR5 and pout stay within 0.2 dB of the longest window wherever the drift is within 1.5 mV, which the drift rows hold. The image, 69 dB down at tt, moves by about 1 dB per 0.5 mV of drift, because a ramp leaks into bin 15 at about 1/(15 pi) of its size. It stays within 0.2 dB only under 0.1 mV, which needs 150 ns at tt and over 210 ns at ss_cold, so no row holds it. The settle is now 200 ns. The final bench then reads drift of 0.06 mV at tt and 0.39 mV at ss_cold at 250 MHz, 0.41 mV at ss_cold at 100 MHz, 0.27 mV in `core_hr` at ss_cold and 0.46 mV in `ripple` at ss_cold (nominal devices). At 100 ns the same benches read up to -3.3 mV (100 MHz, ss_cold, 150 ns) and -2.5 mV (`core_hr`, ss_cold), which would fail the rows.
 
 **Coarser time step missed the accuracy bound.** A step cap of 1/(512 flo) halves the CPU time of a chain run, and moved HR3 by 0.03 dB at tt and 250 MHz, but by 0.19 dB at ss_cold and 0.46 dB at tt and 100 MHz, against the 0.1 dB bound, so the cap stays at 1/(1000 flo). That is 4 ps at 250 MHz as before, and 10 ps at 100 MHz, where HR3 and HR5 moved by 0.07 and 0.09 dB at tt and 0.01 and 0.02 dB at ss_cold against 4 ps, and pout by under 0.01 dB.
+
+**Step cap alone was the wrong lever.** The step cap binds only between edges, where ngspice's truncation-error control would allow far longer steps. Tightening that control and loosening the cap together gave the accuracy for less CPU time. Runs of the chain deck alone, nominal devices, 200 ns of settling, timed with `/usr/bin/time` on a machine shared with two other simulations (so the times are rough), compared with the 4 ps cap and ngspice's default trtol of 7:
+
+| Cap | trtol | tt, 250 MHz: CPU s, HR3, HR5 error | ss_cold, 250 MHz: CPU s, HR3, HR5 error | tt, 100 MHz: CPU s, HR3, HR5 error |
+|---|---|---|---|---|
+| 4 ps (10 ps at 100 MHz) | 7 | 508, reference | 625, reference | 342, reference |
+| 16 ps | 7 | 160, -0.11, -0.18 dB | not run | not run |
+| 16 ps | 2 | 295, -0.23, -0.07 dB | not run | not run |
+| 16 ps | 1 | 346, -0.06, -0.03 dB | 362, -0.05, +0.03 dB | 412, +0.01, 0.00 dB |
+| 12 ps | 1 | 327, -0.08, -0.03 dB | not run | not run |
+| 8 ps | 1 | 375, -0.03, -0.03 dB | not run | not run |
+| 8 ps | 3 | 316, -0.05, -0.06 dB | 352, -0.01, -0.02 dB | 467, +0.03, +0.04 dB |
+
+pout moved by under 0.003 dB in every run. The steady-state benches (`chain`, `ripple`, `core_hr`, `core_current`, and the model bench's own chain) now use an 8 ps cap with trtol 3 at every LO frequency. It costs more than the old cap at 100 MHz, where 10 ps was already coarse, but three runs there are outweighed by the 250 MHz runs. With it `ripple` at ss_cold read -56.69 dBc against -56.71 dBc, and `core_hr` at tt read 49.03 dB at rfout against 49.02 dB (40.13 against 39.95 dB on the core's current, which no row reads). A run that settles with the default trtol and tightens it only for the window (`stop` and `resume` in the deck) read within 0.04 dB in about the same time under that load, so the simpler setting was kept. `lo_recover` went from a 2 ps to an 8 ps cap, which read every duty within 0.004% and the same cycle counts at tt (127 s of CPU time against 437 s) and at ss_cold (within 0.001%).
 
 **Planted phase-7 fault caught through a duty check.** The fault that leaves the phase-7 buffer's final pull-up at one sixth of its width (`tests/faults/phase7_weak_pullup.patch`) makes lo3 fall late, but it was caught only by the duty check of `counter_recovery`, and its effect on the model existed only as a record. `lo_phases` now prints `edge_skew_ps`, the largest distance of any of the 16 LO edges from its slot, which reads 111, 203 and 90 ps under the fault at tt, ss_cold and ff_hot against 2.9, 3.4 and 1.0 ps without it, and the row `lo_edge_skew_ps` (13 ps) fails at every corner. On the model bench's two samples at tt the model reads 25.77 and 26.04 dB under the fault, against 48.67 and 49.06 dB without it, so the row `model_hr_db` (at least 32 dB) fails too.
 
