@@ -472,11 +472,14 @@ findings, the fixes and the runs that cover them are below.
        finish on a 2-core machine within 120 minutes.
      - serious
      - KLU in the chain-class decks (about a fifth faster, figures equal
-       within 0.01 dB), a step cap of 1/(1000 flo) (10 ps at 100 MHz, HR
-       within 0.07 dB of 4 ps), the wake-up reference from its own 250 ns
-       run, the phase-7 fault aimed at ``lo_phases``, and both
-       configurations run side by side. The 200 ns settle that S1 needs
-       costs more than these save, so the aim is not met (README).
+       within 0.01 dB), an 8 ps step cap with trtol 3 in the steady-state
+       decks (HR3, HR5 and pout within 0.07 dB of a 4 ps cap at tt and
+       ss_cold, in about 60% of the CPU time), an 8 ps cap in
+       ``lo_recover`` (a third of the CPU time, same figures), the
+       wake-up reference from its own 250 ns run, the phase-7 fault aimed
+       at ``lo_phases``, and both configurations run side by side. The
+       200 ns settle that S1 needs costs part of what these save, so the
+       240 CPU-minute aim is not met (README).
      - The CPU table that ``.ci/run`` prints.
    * - S6
      - ``buffer_loop`` and ``buffer_sweep`` loaded the sum nodes with
@@ -498,7 +501,12 @@ findings, the fixes and the runs that cover them are below.
      - ``pd_entry`` prints ``stress_max_v`` over every terminal pair of the
        driver, the LO drivers, the clock buffer and the baseband buffers.
        Input shunts in power-down and a foot hold in reset bring tt and
-       ss_cold under 2.03 V. ff_hot still reads 2.14 V.
+       ss_cold under 2.03 V. At ff_hot a delayed footer gate and swapped
+       preset devices bring the LO drivers to 2.029 V, a bias hold and a
+       slower header edge bring the baseband buffers to 2.011 V, and a
+       wider preset pull-up brings the output driver to 2.010 V. The clock
+       buffer still reads 2.056 V there, and its running clock overshoots
+       to 2.031 V.
      - Row ``pd_entry_stress_max_v``, pending at ff_hot.
    * - S8
      - No fault showed that a circuit slip moves a figure of the model, the
