@@ -67,36 +67,39 @@ The driver's output resistance is about 70 ohm at 250 MHz, so a 120 ohm load tak
 
 ## Electrical characteristics
 
-Every figure names its source and run. "CI" is the sign-off run of `.ci/run` on a clean clone of commit ef1dba8, "sim" a run of the named bench with `signoff sim` and nominal devices on the same circuits, and "crossings" the runs of `doc/crossings.md`. Minimum and maximum are taken over the three sign-off corners and the seven crossings unless the conditions say otherwise. The core is the extracted layout (capacitance only), and the other blocks are schematics.
+Every figure names its source and run. "CI" is the sign-off run of `.ci/run` on a clean clone of commit d256292, whose steady-state benches read their window after 200 ns from a converged operating point. "CI ef1dba8" is an earlier sign-off run, on circuits without the device-stress mends and with windows read after 100 ns, often from a transient operating point. The mends added devices, so each fixed-seed mismatch sample of the later run is a different draw from the same-numbered sample of the earlier one. "sim" is a run of the named bench with `signoff sim` and nominal devices, and "crossings" the runs of `doc/crossings.md` on the earlier circuits. Minimum and maximum are taken over the three sign-off corners and the seven crossings unless the conditions say otherwise. The core is the extracted layout (capacitance only), and the other blocks are schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source and run |
 |---|---|---|---|---|---|---|
-| Worse of HR3 and HR5 at rfout | 250 MHz LO, full baseband, nominal devices | 48.85 | 50.78 | 55.24 | dB | extracted, `chain` CI (tt) and crossings |
-| Worse of HR3 and HR5 at rfout | tt, ss_cold and ff_hot, six mismatch samples each | 48.53 | | 53.52 | dB | extracted, `chain` CI |
-| Worse of HR3 and HR5 at rfout | 100 to 250 MHz LO, tt, nominal devices | 48.19 | | 50.78 | dB | extracted, `chain` CI at 100 and 250 MHz, sim at 150 and 200 MHz |
-| HR5 at rfout | 250 MHz LO, tt, nominal devices | | 55.7 | | dB | extracted, `chain` CI |
-| Worse of HR3 and HR5 on the core's current | six samples at each corner, bench LO | 39.39 | 40.0 | 40.07 | dB | extracted, `core_hr` CI |
-| Worse of HR3 and HR5 at rfout, core alone | six samples at each corner, bench LO | 47.73 | 48.9 | 49.32 | dB | extracted, `core_hr` CI |
-| Image rejection at rfout | 250 MHz LO, nominal devices | 50.6 | 50.6 | 74.4 | dB | extracted, `chain` CI (tt) and crossings |
-| Image rejection at rfout | tt, ss_cold and ff_hot, six mismatch samples each | 35.0 | | 63.0 | dB | extracted, `chain` CI |
-| Output power into 50 ohm | 250 MHz LO, full baseband, nominal devices | -5.11 | -3.53 | -3.13 | dBm | extracted, `chain` CI (tt) and crossings |
-| Output power into 50 ohm | tt, ss_cold and ff_hot, six mismatch samples each | -4.86 | | -3.40 | dBm | extracted, `chain` CI |
-| Active power, both supplies | tt, 250 MHz LO, nominal devices | | 27.88 | | mW | extracted, `chain` CI |
-| Active power, both supplies | tt, six mismatch samples | 27.60 | | 29.43 | mW | extracted, `chain` CI |
-| Active power, both supplies | ss_cold and ff_hot, six mismatch samples each | 13.22 | | 51.30 | mW | extracted, `chain` CI |
+| Worse of HR3 and HR5 at rfout | 250 MHz LO, full baseband, nominal devices | 48.85 | 49.01 | 55.24 | dB | extracted, `chain` CI (tt) and crossings |
+| Worse of HR3 and HR5 at rfout | tt, ss_cold and ff_hot, six mismatch samples each | 48.66 | | 52.87 | dB | extracted, `chain` CI |
+| Worse of HR3 and HR5 at rfout | 100 to 250 MHz LO, tt, nominal devices | 48.19 | | 49.30 | dB | extracted, `chain` CI at 100 and 250 MHz (49.30 and 49.01), sim on the circuits of ef1dba8 at 150 and 200 MHz |
+| HR5 at rfout | 250 MHz LO, tt, nominal devices | | 58.69 | | dB | extracted, `chain` CI |
+| Worse of HR3 and HR5 on the core's current | six samples at each corner, bench LO | 39.35 | 40.2 | 40.27 | dB | extracted, `core_hr` CI |
+| Worse of HR3 and HR5 at rfout, core alone | six samples at each corner, bench LO | 47.69 | 49.1 | 50.56 | dB | extracted, `core_hr` CI |
+| Image rejection at rfout | 250 MHz LO, tt, nominal devices | | 68.09 | | dB | extracted, `chain` CI |
+| Image rejection at rfout | tt, ss_cold and ff_hot, six mismatch samples each | 37.7 | | 73.5 | dB | extracted, `chain` CI |
+| Output power into 50 ohm | 250 MHz LO, full baseband, nominal devices | -5.11 | -3.52 | -3.13 | dBm | extracted, `chain` CI (tt) and crossings |
+| Output power into 50 ohm | tt, ss_cold and ff_hot, six mismatch samples each | -4.91 | | -3.36 | dBm | extracted, `chain` CI |
+| Active power, both supplies | tt, 250 MHz LO, nominal devices | | 27.99 | | mW | extracted, `chain` CI |
+| Active power, both supplies | tt, six mismatch samples | 27.30 | | 30.23 | mW | extracted, `chain` CI |
+| Active power, both supplies | ss_cold and ff_hot, six mismatch samples each | 13.16 | | 51.93 | mW | extracted, `chain` CI |
 | Active power, both supplies | every crossing, nominal devices | 14.3 | | 48.5 | mW | extracted, `chain` crossings |
-| Active power from vclk | tt, 250 MHz LO | | 1.75 | | mW | extracted, `chain` CI |
-| Worse ripple sideband | 50 mV peak at 15.625 MHz through 1 ohm on vclk, DC baseband, sign-off corners | -63.4 | | -49.0 | dBc | extracted, `ripple` CI |
+| Active power from vclk | tt, 250 MHz LO | | 1.74 | | mW | extracted, `chain` CI |
+| Worse ripple sideband | 50 mV peak at 15.625 MHz through 1 ohm on vclk, DC baseband, sign-off corners | -63.3 | | -56.7 | dBc | extracted, `ripple` CI |
 | Worse ripple sideband | same, crossings | | | -46.5 | dBc | extracted, `ripple` crossings (circuits before the final counter and bias, except ff_rc_high) |
-| Wake-up to within 1 dB | 100 MHz LO, pd released just after a seq_clk edge | 104.7 | 113.4 | 128.5 | ns | extracted, `wakeup` CI |
-| ready after the output settled | same runs | 58.4 | 73.4 | 82.0 | ns | extracted, `wakeup` CI |
-| Power-down current, both supplies | clocks stopped, ff_hot and every crossing with fast devices | 0.120 | | 0.232 | uA | `powerdown` CI and crossings |
-| Driver loop phase margin | every corner and crossing | 60.0 | | 70.5 | deg | `driver_loop` CI and crossings |
-| Baseband buffer phase margin | every corner and crossing | 62.7 | | 69.9 | deg | `buffer_loop` CI and crossings |
+| Wake-up to within 1 dB | 100 MHz LO, pd released just after a seq_clk edge | 109.9 | 113.9 | 121.2 | ns | extracted, `wakeup` CI |
+| ready after the output settled | same runs | 65.8 | 72.9 | 76.8 | ns | extracted, `wakeup` CI |
+| Power-down current, both supplies | clocks stopped, ff_hot | | 0.173 | | uA | `powerdown` CI |
+| Power-down current, both supplies | clocks stopped, every crossing with fast devices | 0.120 | | 0.232 | uA | `powerdown` crossings |
+| Driver loop phase margin | every corner, fed by the real buffers | 60.3 | | 70.5 | deg | `driver_loop` CI |
+| Baseband buffer phase margin | every corner, loaded by the real driver | 67.6 | | 69.0 | deg | `buffer_loop` CI |
+| Largest voltage across a 1.8 V device | running, power-down and back, clock running | 1.83 | 1.97 | 2.06 | V | `pd_entry` CI (ss_cold, tt, ff_hot) |
 | Bias start-up | every corner and crossing | 29.3 | | 39.8 | ns | `startup` CI, sim and crossings |
 | LO rising-edge skew, peak to peak | ss_cold and every crossing | 1.25 | | 2.94 | ps | `lo_phases` crossings |
+| Largest distance of an LO edge from its slot, rising and falling | sign-off corners | 0.96 | 2.94 | 3.31 | ps | `lo_phases` CI |
 | LO duty cycle | every corner and crossing, all three `lo_recover` copies | 49.05 | | 50.45 | % | `lo_recover` sim and crossings |
-| Model against transistors, worse of HR3 and HR5 | tt, two mismatch samples | 0.14 | | 0.93 | dB | model and extracted, `model` CI |
+| Model against transistors, worse of HR3 and HR5 | tt, two mismatch samples | 0.23 | | 0.23 | dB | model and extracted, `model` CI |
 | Output noise at 250 MHz | tt, static LO states, estimate | | 16.8 | 25.8 | nV/sqrt(Hz) | `.noise` estimate, `noise` sim |
 
 ## Noise
@@ -109,11 +112,11 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 | ss_cold | 7.5 nV/sqrt(Hz) | -149.5 dBm/Hz | 33.6 uV rms, -76.5 dBm | s7 |
 | ff_hot | 25.8 nV/sqrt(Hz) | -138.8 dBm/Hz | 115.6 uV rms, -65.7 dBm | s7 |
 
-These come from the `noise` bench with nominal devices, the extracted core and the final circuits, run with `signoff sim` at each corner. The eight LO states differ by under 0.1 dB. The resistor check read 10.00 nV/sqrt(Hz) for one 6.04 kohm unit at tt, against 10.00 from 4kTR.
+These come from the `noise` bench with nominal devices and the extracted core, run with `signoff sim` at each corner on the circuits before the device-stress mends. The mends add devices that are off or static while the macro runs, and the noise was not rerun after them. The eight LO states differ by under 0.1 dB. The resistor check read 10.00 nV/sqrt(Hz) for one 6.04 kohm unit at tt, against 10.00 from 4kTR.
 
 ## Yield
 
-`make yield` runs the model on 200 fixed-seed mismatch samples at tt, each with its LO edge times and branch conductances from its own short run of the LO path into the extracted core, with the counter released from reset as under the sequencer (`doc/yield.md`). The recorded run was made on the circuits of commit 548762e, before the counter's correction gate, the bias's PMOS mirror and the driver's bias mirror changed, and has not been repeated on the final circuits: a rerun was started and stopped after 11 samples, without a record. On those circuits the worse of HR3 and HR5 had a mean of 49.4 dB and a sigma of 0.6 dB, and the worst sample (seed 124) read 47.7 dB, so all 200 samples were above both 32 and 40 dB. A first run on those circuits, whose deck held the counter running from time zero, lost seeds 45, 148 and 156 to the slow correction gate that the final counter mends (`doc/failures.md`). The model's agreement with the transistors on the final circuits is 0.14 and 0.93 dB at the two tt samples of the sign-off run.
+`make yield` runs the model on 200 fixed-seed mismatch samples at tt, each with its LO edge times and branch conductances from its own short run of the LO path into the extracted core, with the counter released from reset as under the sequencer (`doc/yield.md`). The recorded run was made on the circuits of commit 548762e, before the counter's correction gate, the bias's PMOS mirror and the driver's bias mirror changed, and has not been repeated on the final circuits: a rerun was started and stopped after 11 samples, without a record. On those circuits the worse of HR3 and HR5 had a mean of 49.4 dB and a sigma of 0.6 dB, and the worst sample (seed 124) read 47.7 dB, so all 200 samples were above both 32 and 40 dB. A first run on those circuits, whose deck held the counter running from time zero, lost seeds 45, 148 and 156 to the slow correction gate that the final counter mends (`doc/failures.md`). The model's agreement with the transistors on the final circuits is 0.23 dB at both tt samples of the sign-off run, where the model and the yield now read the same record of each run's LO edges and switch conductances.
 
 ## Plots
 
@@ -135,12 +138,12 @@ The spectrum, the rejection against LO frequency and the wake-up envelope are wr
 - The LO duty at fast devices and vdda 1.62 V sits 0.05 to 0.06% above the 49% bound of the project's counter rows.
 - Complementary LO phases must not overlap. Where the LO duty rises above 50% (50.3 to 50.4% at tt and ss_vclk_low), the rejection at rfout falls by 1 to 2 dB, and it is best with a small gap (55.2 dB at ff, 1.62 V, 85 C, where the duty is near 49.2%).
 - Output power is set by the driver's swing at the slow corner and by its current at fast devices with high-resistance passives. The margin to -6 dBm is about 0.9 dB there (-5.11 dBm with nominal devices at ff, 1.98 V, 85 C, res and cap high).
-- Active power is 27.9 mW at tt with nominal devices and 27.6 to 29.4 mW over the six tt samples, against 30 mW, and reaches 38 to 51 mW at fast devices with vdda at 1.98 V, where the driver's current is set by the bias mirror.
+- Active power is 28.0 mW at tt with nominal devices and 27.3 to 30.2 mW over the six tt samples, against 30 mW, so one sample in six breaks the specification's limit under mismatch (the project row on the samples is open), and reaches 38 to 51 mW at fast devices with vdda at 1.98 V, where the driver's current is set by the bias mirror.
 - Clock-supply ripple is worst with vclk 0.36 V above vdda at slow, cold devices (-46.5 dBc, run on the circuits before the final counter and bias), where the LO rises slowest.
 - The counter's correction must act within one clock cycle at eight times LO. It does, at every corner and crossing with nominal devices and in two fixed-seed mismatch samples at ss_cold (`lo_recover`, `counter_at_speed`), with the first-stage node of the third flop rising about 75 ps before the clock edge at ss_cold with nominal devices. An upset that puts the counter in the illegal loop is corrected on the next pass through 0100 or 0101.
 - Bias start-up takes 29 to 40 ns from enable to within 5% of the final current, against 80 ns in the row, because the beta multiplier's PMOS mirror is sized for matching (20/2).
 - pd is the sequencer's only reset. Hold it high while the supplies come up.
 - The switch share of a branch reaches 6.6% at slow, cold devices with low-resistance passives, above the architecture's 6% budget for ripple sensitivity. The ripple figures above include it.
 - The noise figures are estimates from `.noise` with a static LO. They leave out noise folded by the switching.
-- The image has no limit and reads 50.6 dB at tt with nominal devices, but the baseband buffers' mismatch brings it down to 35 dB in some ss_cold samples. Correct I/Q gain and offset ahead of the macro if the image matters.
-- About half of the `chain` runs take their operating point from ngspice's transient fallback. Their output DC levels lie within the spread of the runs that converged, but the bench does not yet check that the output has settled.
+- The image has no limit and reads 68.1 dB at tt with nominal devices, but the baseband buffers' mismatch brings it down to 37.7 dB in one ss_cold sample. These runs are settled to within 0.59 mV of drift, which moves the image by at most about 1 dB, so the spread is mismatch and not settling. Correct I/Q gain and offset ahead of the macro if the image matters.
+- With the clock running into power-down, the clock buffer at ff_hot sees up to 2.06 V across a terminal pair at entry and release (`pd_entry`), above the 2.03 V that the project allows, and its running clock overshoots to 2.03 V. The LO drivers, baseband buffers and output driver stay at or under 2.03 V. Stop the clock before you raise pd if you can.

@@ -48,7 +48,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Active power 0.15 mW under the limit.** With the 120 ohm match and the 10 um LO keeper, `chain` at tt read 29.85 mW against the specification's 30 mW, and a few mV of offset in the beta multiplier moves every mirrored current by a few percent. The driver's header went from 900 to 780 fingers, which cuts the inverter's current at tt from 9.8 to 9.0 mA (`driver_gain`) and costs 0.13 dB of output power at tt, ss_cold and ff_rc_high. `chain` at tt now reads 28.24 mW.
 
-**Active power above 30 mW on one tt mismatch sample.** The sign-off run read 26.78 to 30.95 mW over the six tt samples (nominal 28.24 mW), and sample 1 drew 1.5 mA more from vdda. Operating points of the upconverter with the clock stopped, over 16 fixed seeds at tt, spread the vdda current by 0.67 mA rms (sample 1: +1.59 mA). The bias's output unit read 19 to 26 uA, and the driver's header current followed it, with its own 1 : 780 mirror from a single 5 um finger adding a few percent. Giving the driver four bias units (80 uA) into a four-finger diode left 0.63 mA rms, and NMOS pairs at L = 2 um left 0.70 mA rms, so neither set the spread. The PMOS mirror of the beta multiplier did: its ratio error moves the loop's current at twice its own size, and at 20/2 in place of 10/1 the spread fell to 0.40 mA rms (worst of 16 +0.67 mA). Making every bias device four times larger as well gave 0.31 mA rms, but `startup` then read 62 to 75 ns at every corner and crossing against the row's 80 ns, so only the PMOS pair and the driver's mirror grew. `startup` now reads 29 to 40 ns over tt, ss_cold, ff_hot and four crossings (13.7 to 16.6 ns before). The project row `power_mw_samples` now holds the six tt samples to the specification's 30 mW. In the sign-off run of `.ci/run` on commit ef1dba8 they read 27.60 to 29.43 mW, with 27.88 mW at nominal devices. The row was seen to fail on the circuits of commit 548762e (`signoff sim` of `chain` at tt with two samples and this configuration): `power_mw_samples` missed with 30.95 mW on sample 1.
+**Active power above 30 mW on one tt mismatch sample.** The sign-off run read 26.78 to 30.95 mW over the six tt samples (nominal 28.24 mW), and sample 1 drew 1.5 mA more from vdda. Operating points of the upconverter with the clock stopped, over 16 fixed seeds at tt, spread the vdda current by 0.67 mA rms (sample 1: +1.59 mA). The bias's output unit read 19 to 26 uA, and the driver's header current followed it, with its own 1 : 780 mirror from a single 5 um finger adding a few percent. Giving the driver four bias units (80 uA) into a four-finger diode left 0.63 mA rms, and NMOS pairs at L = 2 um left 0.70 mA rms, so neither set the spread. The PMOS mirror of the beta multiplier did: its ratio error moves the loop's current at twice its own size, and at 20/2 in place of 10/1 the spread fell to 0.40 mA rms (worst of 16 +0.67 mA). Making every bias device four times larger as well gave 0.31 mA rms, but `startup` then read 62 to 75 ns at every corner and crossing against the row's 80 ns, so only the PMOS pair and the driver's mirror grew. `startup` now reads 29 to 40 ns over tt, ss_cold, ff_hot and four crossings (13.7 to 16.6 ns before). The project row `power_mw_samples` now holds the six tt samples to the specification's 30 mW. In the sign-off run of `.ci/run` on commit ef1dba8 they read 27.60 to 29.43 mW, with 27.88 mW at nominal devices. The row was seen to fail on the circuits of commit 548762e (`signoff sim` of `chain` at tt with two samples and this configuration): `power_mw_samples` missed with 30.95 mW on sample 1. The devices added against device stress (Device stress, below) changed every fixed-seed sample's mismatch draw, since ngspice draws them in netlist order. In the sign-off run of `.ci/run` on commit d256292 the six tt samples read 27.30 to 30.23 mW, with 27.99 mW at nominal devices as before, so the row is open again with sample 1 at 30.23 mW. Six samples at up to 2.2 mW over nominal put the spread near 0.7 mW rms, as the 16-seed operating points showed, and 30 mW is then only about three sigma above nominal. Trimming the driver's header to move nominal down is the mend in view. The step from 900 to 780 fingers saved 1.6 mW for 0.13 dB of pout.
 
 ## Clock buffer and counter
 
