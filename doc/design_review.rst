@@ -514,9 +514,9 @@ findings, the fixes and the runs that cover them are below.
        fault was an injection no script would hold.
      - moderate
      - Row ``model_hr_db`` and fault ``weak_phase_buffer_model`` (model
-       25.8 and 26.0 dB under the fault, 48.7 and 49.1 dB without it), row
+       24.8 and 25.1 dB under the fault, 49.9 and 49.4 dB without it), row
        ``lo_edge_skew_ps`` (13 ps, derived from the 32 dB budget; the fault
-       puts lo3's falling edge 111 ps late at tt), and a quad-table entry
+       puts an LO edge 131 ps from its slot at tt), and a quad-table entry
        with its phases swapped as the layout fault.
      - Faults ``weak_phase_buffer``, ``weak_phase_buffer_model`` and
        ``layout_swapped_phase``.

@@ -178,7 +178,7 @@ So HR3, HR5 and pout stay within 0.2 dB of the longest window wherever the drift
 
 pout moved by under 0.003 dB in every run. The steady-state benches (`chain`, `ripple`, `core_hr`, `core_current`, and the model bench's own chain) now use an 8 ps cap with trtol 3 at every LO frequency. It costs more than the old cap at 100 MHz, where 10 ps was already coarse, but three runs there are outweighed by the 250 MHz runs. With it `ripple` at ss_cold read -56.69 dBc against -56.71 dBc, and `core_hr` at tt read 49.03 dB at rfout against 49.02 dB (40.13 against 39.95 dB on the core's current, which no row reads). A run that settles with the default trtol and tightens it only for the window (`stop` and `resume` in the deck) read within 0.04 dB in about the same time under that load, so the simpler setting was kept. `lo_recover` went from a 2 ps to an 8 ps cap, which read every duty within 0.004% and the same cycle counts at tt (127 s of CPU time against 437 s) and at ss_cold (within 0.001%).
 
-**Planted phase-7 fault caught through a duty check.** The fault that leaves the phase-7 buffer's final pull-up at one sixth of its width (`tests/faults/phase7_weak_pullup.patch`) makes lo3 fall late, but it was caught only by the duty check of `counter_recovery`, and its effect on the model existed only as a record. `lo_phases` now prints `edge_skew_ps`, the largest distance of any of the 16 LO edges from its slot, which reads 111, 203 and 90 ps under the fault at tt, ss_cold and ff_hot against 2.9, 3.4 and 1.0 ps without it, and the row `lo_edge_skew_ps` (13 ps) fails at every corner. On the model bench's two samples at tt the model reads 25.77 and 26.04 dB under the fault, against 48.67 and 49.06 dB without it, so the row `model_hr_db` (at least 32 dB) fails too.
+**Planted phase-7 fault caught through a duty check.** The fault that leaves the phase-7 buffer's final pull-up at one sixth of its width (`tests/faults/phase7_weak_pullup.patch`) makes lo3 fall late, but it was caught only by the duty check of `counter_recovery`, and its effect on the model existed only as a record. `lo_phases` now prints `edge_skew_ps`, the largest distance of any of the 16 LO edges from its slot, which reads 111, 203 and 90 ps under the fault at tt, ss_cold and ff_hot against 2.9, 3.4 and 1.0 ps without it, and the row `lo_edge_skew_ps` (13 ps) fails at every corner. On the model bench's two samples at tt the model reads 25.77 and 26.04 dB under the fault, against 48.67 and 49.06 dB without it, so the row `model_hr_db` (at least 32 dB) fails too. In the sign-off run of `.ci/run` on commit d256292, after the LO drivers' stress mends and with new mismatch draws, the fault reads 131, 241 and 106 ps against 2.9, 3.3 and 1.0 ps, and the model 24.77 and 25.07 dB against 49.90 and 49.43 dB.
 
 ## Core layout
 
