@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -18,46 +17,20 @@ import harmonics  # noqa: E402
 import hrmodel  # noqa: E402
 import measure  # noqa: E402
 import records  # noqa: E402
-
-# Failure words in an ngspice log
-FAILURES = ("error", "simulation interrupted", "timestep too small", "singular matrix", "no convergence")
+import spice_run  # noqa: E402
+from spice_run import BenchError, setting  # noqa: E402
 
 # Steps per LO period in the model's time grid
 STEPS = 2000
-
-
-class BenchError(Exception):
-    """A run or record that leaves the bench without a figure."""
 
 
 def say(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def run_spice(folder, name, text):
     """Write and run one deck in the folder; fail on any sign of a failed simulation."""
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    say(f"running {name}.sp")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        lines = handle.read().lower().splitlines()
-    found = [line for line in lines if any(word in line for word in FAILURES)
-             and "warning" not in line and "errors" != line.strip()]
-    if status != 0 or found:
-        detail = found[0].strip() if found else f"exit status {status}"
-        raise BenchError(f"{name}.sp failed ({detail}), see {log}")
+    spice_run.run_spice(folder, name, text, say)
 
 
 def chain_parameters():

@@ -2,33 +2,20 @@
 """Wake-up bench"""
 
 import os
-import subprocess
 import sys
 
 import envelope
+import spice_run
 from records import WaveError
+from spice_run import BenchError, setting
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 MACRO_DECK = os.path.join(ROOT, "benches", "wakeup.sp")
 REFERENCE_DECK = os.path.join(ROOT, "benches", "wakeup_reference.sp")
 
-# Failure words in an ngspice log
-FAILURES = ("error", "simulation interrupted", "timestep too small", "singular matrix", "no convergence")
-
-
-class BenchError(Exception):
-    """A run that leaves the bench without a figure."""
-
 
 def say(message):
     print(f"wakeup: {message}", file=sys.stderr, flush=True)
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def deck_text(path, header, netlist):
@@ -50,28 +37,8 @@ def deck_text(path, header, netlist):
 
 
 def run_spice(folder, name, text):
-    """Write and run one deck in the folder, and fail on any sign of a failed simulation."""
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    for stale in ("wave.dat", "wave_info.txt"):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
-    with open(deck, "w") as handle:
-        handle.write(text)
-    say(f"running {deck}")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        lines = handle.read().lower().splitlines()
-    found = [line for line in lines if any(word in line for word in FAILURES)
-             and "warning" not in line and line.strip() != "errors"]
-    if status != 0 or found:
-        detail = found[0].strip() if found else f"exit status {status}"
-        raise BenchError(f"{name}.sp failed ({detail}), see {log}")
-    if any("transient op started" in line for line in lines):
-        say(f"{name}.sp took its operating point from the transient fallback")
+    """Run one deck with the records of an earlier run in its folder cleared."""
+    spice_run.run_spice(folder, name, text, say, clear=("wave.dat", "wave_info.txt"))
 
 
 def main():
