@@ -25,10 +25,7 @@ xlo vdda vdda ck ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
 vflo flo_probe 0 {flo}
 
 
-* Step control
-* An 8 ps cap with trtol 3 moved HR3, HR5 and pout by under 0.07 dB against a 4 ps cap
-* with the default trtol at tt and ss_cold, in about 60% of the CPU time. A 16 ps cap
-* with the default trtol moved HR5 by 0.18 dB.
+* Step control as in chain.sp, not checked on this bench against a 4 ps cap
 * KLU solves these decks about a fifth faster than the default, with the same figures
 .option klu trtol=3
 .tran 1p {settle + 1/fbb} {settle - 2/flo} 8p

@@ -39,10 +39,8 @@ xlo7 lo7 lo_phase level={vclk} freq={flo} index=7 edge={lo_edge} ohm={lo_ohm} ex
 vflo flo_probe 0 {flo}
 
 
-* Step control
-* An 8 ps cap with trtol 3 moved HR3, HR5 and pout by under 0.07 dB against a 4 ps cap
-* with the default trtol at tt and ss_cold, in about 60% of the CPU time. A 16 ps cap
-* with the default trtol moved HR5 by 0.18 dB.
+* Step control as in chain.sp
+* At tt hr_db read 49.03 dB against 49.02 dB with a 4 ps cap.
 * KLU solves these decks about a fifth faster than the default, with the same figures
 .option klu trtol=3
 .tran 1p {settle + 1/fbb} {settle - 2/flo} 8p

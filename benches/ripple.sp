@@ -39,10 +39,8 @@ xoffcore rfout load 0 offcore fc={flo}
 vfr fripple_probe 0 {fripple}
 vflo flo_probe 0 {flo}
 
-* Step control
-* An 8 ps cap with trtol 3 moved HR3, HR5 and pout by under 0.07 dB against a 4 ps cap
-* with the default trtol at tt and ss_cold, in about 60% of the CPU time. A 16 ps cap
-* with the default trtol moved HR5 by 0.18 dB.
+* Step control as in chain.sp
+* At ss_cold the worse sideband read -56.69 dBc against -56.71 dBc with a 4 ps cap.
 * KLU solves these decks about a fifth faster than the default, with the same figures
 .option klu trtol=3
 .tran 1p {settle + 1/fripple} {settle - 2/flo} 8p

@@ -107,7 +107,7 @@ Run the chain bench at typical, which prints HR3, HR5, the image, pout, the powe
 make chain
 ```
 
-Pass the tests (the sequencer's self-checking bench in Icarus and Verilator, its reset test, and the pytest cases of the read-out, the record reader and the model):
+Pass the tests (the sequencer's self-checking bench in Icarus and Verilator, its reset test, and the pytest cases of the read-out, the record reader, the run-time table and the model):
 
 ```
 make test
