@@ -550,3 +550,10 @@ findings, the fixes and the runs that cover them are below.
        62 ps at ss_cold), bottom plates placed on the low-impedance side
        with their wire loads.
      - ``lo_phases`` at tt and ss_cold.
+   * - S12
+     - Device voltages read by ``pd_entry`` over four blocks were stated for
+       the whole macro, and the I/Q order for LO + fbb was not given.
+     - minor
+     - The blocks, the case and the cases above 2.03 V outside it are named,
+       and the order is given.
+     - None; documents only.

@@ -33,7 +33,7 @@ pd, seq_clk -> sequencer -> bias_en, cnt_run, buf_en, drv_en, ready;    bias -> 
 
 The whole chain is transistors and the core is drawn. Every bench that includes the core simulates its extracted netlist (capacitance only), and the core has its own sign-off configuration (`signoff/core.toml`) with DRC, LVS and the row `core_hr_db`. The sequencer has a self-checking bench in Icarus and Verilator, a reset test and a run through the stock OpenROAD flow. The model (`model/`) takes each LO edge and each switch conductance from the very run it is compared with, and its agreement with the transistors is a row.
 
-Every row of the specification is met in the sign-off run below. Two project rows are not. `pd_entry_stress_max_v` holds the largest voltage across any 1.8 V device from running into power-down and back to 2.03 V, and the clock buffer reads 2.06 V at ff_hot. `power_mw_samples` holds the active power of six fixed-seed mismatch samples at tt to the specification's 30 mW, and one sample draws 30.23 mW (27.99 mW with nominal devices). Both stand in `signoff/pending`, so `signoff/gosweave.toml` ends in SIGNOFF OPEN, and `signoff/core.toml` ends in SIGNOFF PASS. The steady-state benches start from a converged operating point and are held settled by the drift rows, so every figure below is read from a settled circuit.
+Every row of the specification is met in the sign-off run below. Two project rows are not. `pd_entry_stress_max_v` holds the largest voltage across any 1.8 V device of the output driver, LO drivers, clock buffer and baseband buffers from running into power-down and back to 2.03 V, and the clock buffer reads 2.06 V at ff_hot. `power_mw_samples` holds the active power of six fixed-seed mismatch samples at tt to the specification's 30 mW, and one sample draws 30.23 mW (27.99 mW with nominal devices). Both stand in `signoff/pending`, so `signoff/gosweave.toml` ends in SIGNOFF OPEN, and `signoff/core.toml` ends in SIGNOFF PASS. The steady-state benches start from a converged operating point and are held settled by the drift rows, so every figure below is read from a settled circuit.
 
 The drawn core still costs rejection. `core_hr` reads about 49 dB at rfout and 40 dB on the core's own current, against 58.4 and 47.5 dB for the schematic, and the charge on the branch wires, which are switched between sum_p and sum_n, sets the difference (`doc/failures.md`, Core layout). The yield record (`doc/yield.md`) and the crossing runs (`doc/crossings.md`) were made on earlier circuits and have not been repeated.
 
@@ -60,7 +60,7 @@ The table gives the figures of the sign-off run of `.ci/run` on a clean clone of
 | Power-down current, both supplies | `powerdown` | | | 0.173 | at most 2 uA |
 | Bias start-up | `startup` | 34.4 | 33.1 | 34.8 | at most 80 ns |
 | Driver and buffer loop phase margins, real neighbours | `driver_loop`, `buffer_loop` | 64.7, 67.6 | 60.3, 68.9 | 70.5, 69.0 | at least 45 deg |
-| Largest voltage across a 1.8 V device, into power-down and back | `pd_entry` | 1.97 | 1.83 | 2.06 | at most 2.03 V (project row, open) |
+| Largest voltage across any 1.8 V device of the output driver, LO drivers, clock buffer and baseband buffers, into power-down and back | `pd_entry` | 1.97 | 1.83 | 2.06 | at most 2.03 V (project row, open) |
 | Largest distance of an LO edge from its slot | `lo_phases` | 2.94 | 3.31 | 0.96 | at most 13 ps (project row) |
 | Counter recovered from 0100, at speed from 1001, after a late clock | `lo_recover` | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1 (project rows) |
 | Model against transistors, and the model's own figure, 2 samples | `model` | 0.23, 0.23 dB; 49.90, 49.43 dB | | | at most 3 dB; at least 32 dB (project row) |

@@ -27,7 +27,7 @@ The clock buffer squares a differential clock at eight times LO. A four-flop TSP
 | vclk | supply | 1.62 to 1.98 V | LO drivers only, independent of vdda |
 | vss | ground | 0 V | |
 | clk_p, clk_n | input | 0.8 to 2.0 GHz | differential clock at eight times LO, 0.4 V peak per side around 0.9 V, AC-coupled inside |
-| bbi_p, bbi_n, bbq_p, bbq_n | input | 0.35 V common mode | baseband from a DAC, up to 0.15 V peak per side |
+| bbi_p, bbi_n, bbq_p, bbq_n | input | 0.35 V common mode | baseband from a DAC, up to 0.15 V peak per side. Drive Q 90 degrees ahead of I (I = -cos, Q = sin) for the tone at LO + fbb; the other order puts it at LO - fbb. |
 | seq_clk | input | vdda CMOS | 64 MHz sequencer clock |
 | pd | input | vdda CMOS | high powers the macro down and resets the sequencer at once |
 | ready | output | vdda CMOS | high once the output has settled |
@@ -94,7 +94,7 @@ Every figure names its source and run. "CI" is the sign-off run of `.ci/run` on 
 | Power-down current, both supplies | clocks stopped, every crossing with fast devices | 0.120 | | 0.232 | uA | `powerdown` crossings |
 | Driver loop phase margin | every corner, fed by the real buffers | 60.3 | | 70.5 | deg | `driver_loop` CI |
 | Baseband buffer phase margin | every corner, loaded by the real driver | 67.6 | | 69.0 | deg | `buffer_loop` CI |
-| Largest voltage across a 1.8 V device | running, power-down and back, clock running | 1.83 | 1.97 | 2.06 | V | `pd_entry` CI (ss_cold, tt, ff_hot) |
+| Largest voltage across a 1.8 V device | output driver, LO drivers, clock buffer and baseband buffers; running into 40 ns of power-down and back, 100 MHz LO, enables from sources | 1.83 | 1.97 | 2.06 | V | `pd_entry` CI (ss_cold, tt, ff_hot) |
 | Bias start-up | every corner and crossing | 29.3 | | 39.8 | ns | `startup` CI, sim and crossings |
 | LO rising-edge skew, peak to peak | ss_cold and every crossing | 1.25 | | 2.94 | ps | `lo_phases` crossings |
 | Largest distance of an LO edge from its slot, rising and falling | sign-off corners | 0.96 | 2.94 | 3.31 | ps | `lo_phases` CI |
@@ -146,4 +146,4 @@ The spectrum, the rejection against LO frequency and the wake-up envelope are wr
 - The switch share of a branch reaches 6.6% at slow, cold devices with low-resistance passives, above the architecture's 6% budget for ripple sensitivity. The ripple figures above include it.
 - The noise figures are estimates from `.noise` with a static LO. They leave out noise folded by the switching.
 - The image has no limit and reads 68.1 dB at tt with nominal devices, but the baseband buffers' mismatch brings it down to 37.7 dB in one ss_cold sample. These runs are settled to within 0.59 mV of drift, which moves the image by at most about 1 dB, so the spread is mismatch and not settling. Correct I/Q gain and offset ahead of the macro if the image matters.
-- With the clock running into power-down, the clock buffer at ff_hot sees up to 2.06 V across a terminal pair at entry and release (`pd_entry`), above the 2.03 V that the project allows, and its running clock overshoots to 2.03 V. The LO drivers, baseband buffers and output driver stay at or under 2.03 V. Stop the clock before you raise pd if you can.
+- With the clock running into power-down, the clock buffer at ff_hot sees up to 2.06 V across a terminal pair at entry and release (`pd_entry`), above the 2.03 V that the project allows, and its running clock overshoots to 2.03 V. At a wake-up from a settled power-down the baseband buffers and the output driver exceed 2.03 V, as do the counter's flops while running, the bias at power-down entry and, under the sequencer, the clock buffer at release. `pd_entry` does not cover these cases. Stop the clock before you raise pd if you can.
